@@ -1,0 +1,41 @@
+SHELL := /bin/bash
+export TMPDIR := /tmp
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all encoder ramp test tcltest signoff clean
+
+all: encoder
+
+# ENCODER
+encoder: build/encoder/damfi_encoder_hd.spice build/encoder/damfi_encoder.vvp
+
+build/encoder/damfi_encoder_hd.v build/encoder/damfi_encoder_hd.spice: rtl/damfi_encoder.sv scripts/synth_encoder.tcl
+	yosys -q -c scripts/synth_encoder.tcl
+
+build/encoder/damfi_encoder.vvp: rtl/damfi_encoder.sv
+	mkdir -p build/encoder
+	iverilog -g2012 -o $@ rtl/damfi_encoder.sv
+
+# WHOLE CONVERTER AT TYPICAL
+ramp: all
+	signoff sim signoff/damfi.toml ramp --corner tt
+	cat build/signoff/damfi.sim.ramp/spec/ramp/tt/ramp_codes.txt
+
+# TESTS
+tcltest:
+	tclsh tests/all.tcl
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: all
+	@status=0; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	tclsh tests/all.tcl || status=1; \
+	exit $$status
+
+clean:
+	rm -rf build

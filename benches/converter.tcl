@@ -1,0 +1,80 @@
+# The whole converter in one transient: bench sources, clock phases and code read-out.
+namespace eval ::damfi {
+    variable vrefn 0.6
+    variable vrefp 1.4
+    variable lsb [expr {(1.4 - 0.6) / 64.0}]
+    variable period 500e-9
+    variable warmup 2
+}
+
+# Times of the clock: rising edges at k periods, falling edges half a period later.
+proc ::damfi::hold_time {k} {
+    variable period
+    expr {$k * $period + $period / 2.0}
+}
+
+# Sample n is held at falling edge n + warmup, decided at the next rising edge and registered
+# on the falling edge after it; the code is read 150 ns later.
+proc ::damfi::read_time {n} {
+    variable warmup
+    expr {[hold_time [expr {$n + $warmup + 1}]] + 150e-9}
+}
+
+proc ::damfi::converter_deck {title levels encoder saves} {
+    variable period
+    variable warmup
+    variable vrefn
+    variable vrefp
+    set lines [deck_head $title [concat cells/damfi_core.spice $encoder cells/damfi.spice]]
+    lappend lines "" "* SUPPLIES AND REFERENCES"
+    lappend lines "vdd vdd 0 {vdd}"
+    lappend lines "vrefp refp 0 $vrefp" "rrefp refp vrefp 100"
+    lappend lines "vrefn refn 0 $vrefn" "rrefn refn vrefn 100"
+
+    lappend lines "" "* CLOCK AND RESET THROUGH THEIR SOURCE IMPEDANCES"
+    set high [expr {$period / 2.0 - 1e-9}]
+    lappend lines "vclk clksrc 0 pulse(0 {vdd} 0 1n 1n [format %.4e $high] [format %.4e $period])"
+    lappend lines "rclk clksrc clk 200"
+    lappend lines "vrst rstsrc 0 pwl(0 0 40n 0 41n {vdd})"
+    lappend lines "rrst rstsrc rst_n 1k"
+
+    lappend lines "" "* INPUT, CHANGED 20 NS INTO EACH HOLD PHASE"
+    set held [concat [lrepeat $warmup [lindex $levels 0]] $levels]
+    set changes {}
+    for {set k 0} {$k < [llength $held]} {incr k} {
+        lappend changes [expr {[hold_time [expr {$k - 1}]] + 20e-9}]
+    }
+    lappend lines [pwl_steps vin insrc 0 $held $changes 5e-9]
+    lappend lines "rin insrc vin 1k"
+
+    lappend lines "" "* CONVERTER"
+    lappend lines "xadc vdd 0 vin vrefp vrefn clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 ovr damfi"
+    lappend lines "* each output drives a pad buffer input"
+    foreach bit {dout0 dout1 dout2 dout3 dout4 dout5 ovr} {
+        lappend lines "c$bit $bit 0 10f"
+    }
+
+    set stop [expr {[read_time [expr {[llength $levels] - 1}]] + 10e-9}]
+    lappend lines "" ".control" {*}[spice_settings]
+    lappend lines "save [join $saves]"
+    lappend lines "tran 5n [format %.4e $stop]"
+    lappend lines "wrdata converter.txt [join $saves]"
+    lappend lines ".endc" ".end"
+    return $lines
+}
+
+# Run the converter on held levels and return its codes and OVR bits at the read times;
+# encoder lists the files that define damfi_encoder.
+proc ::damfi::converter_run {title levels {encoder cells/damfi_encoder_cosim.spice} {extra {}}} {
+    set bits {v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)}
+    set saves [concat $bits v(ovr) $extra]
+    run_deck converter [converter_deck "DAMFI $title" $levels $encoder $saves] converter.txt
+    set table [read_table [file join [environment SIGNOFF_DIR] converter.txt]]
+    set times {}
+    for {set n 0} {$n < [llength $levels]} {incr n} {
+        lappend times [read_time $n]
+    }
+    set threshold [expr {[environment SIGNOFF_VDD] / 2.0}]
+    return [dict create codes [codes_at $table $bits $times $threshold] \
+                ovr [codes_at $table {v(ovr)} $times $threshold] table $table]
+}

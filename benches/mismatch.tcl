@@ -1,0 +1,53 @@
+# Fine thresholds from a 1/4 LSB staircase over taps 16 to 48, comparators strobed at 5 MHz.
+# The staircase reaches half an LSB past both ends, so the transitions on taps 16 and 48 lie inside it.
+# At 10 MHz the reset kickback of the comparators was still on the ring at the next strobe and
+# moved every threshold by 0.2 to 0.6 LSB, so the strobe runs at 5 MHz and the step is coarser
+# to hold the run time; the 1/8 LSB quantization it gives up adds 0.07 LSB RMS.
+set here [file dirname [info script]]
+source [file join $here .. scripts damfi measure.tcl]
+source [file join $here .. scripts damfi bench.tcl]
+source [file join $here core_bench.tcl]
+
+set period 200e-9
+set warmup 3
+set levels {}
+for {set step 0} {$step <= 132} {incr step} {
+    lappend levels [expr {15.5 + $step / 4.0}]
+}
+
+set lines [damfi::core_deck "DAMFI fine thresholds" $period]
+lappend lines "" "* STAIRCASE ON VH, CHANGED 40 NS AFTER EACH STROBE"
+set held [concat [lrepeat $warmup [lindex $levels 0]] $levels]
+set volts [lmap level $held {expr {$damfi::vrefn + $level * $damfi::lsb}}]
+set changes {}
+for {set k 0} {$k < [llength $held]} {incr k} {
+    lappend changes [expr {($k - 1) * $period + 40e-9}]
+}
+lappend lines [damfi::pwl_steps vvh vhsrc 0 $volts $changes 2e-9]
+lappend lines "rvh vhsrc vh 1k"
+
+set fines [lmap m {0 1 2 3 4 5 6 7} {string cat v(fine$m)}]
+# level k is decided at rising edge k + 1 and read 45 ns later
+set stop [expr {([llength $held] + 1) * $period}]
+lappend lines {*}[damfi::control_lines $fines $stop 5n]
+damfi::run_deck mismatch $lines core.txt
+set table [damfi::read_table [file join [damfi::environment SIGNOFF_DIR] core.txt]]
+
+set times {}
+for {set k $warmup} {$k < [llength $held]} {incr k} {
+    lappend times [expr {($k + 1) * $period + 45e-9}]
+}
+set threshold [expr {[damfi::environment SIGNOFF_VDD] / 2.0}]
+set errors {}
+foreach fine $fines {
+    set decisions [damfi::codes_at $table [list $fine] $times $threshold]
+    foreach error [damfi::tap_errors [damfi::thresholds $levels $decisions]] {
+        lappend errors $error
+    }
+}
+# each comparator crosses once every 8 LSB, so taps 16 to 48 hold 33 transitions
+if {[llength $errors] != 33} {
+    error "found [llength $errors] fine transitions between taps 15.5 and 48.5, expected 33"
+}
+damfi::print_figures [dict create fine_rms_lsb [format %.4f [damfi::rms $errors]] \
+                          fine_max_lsb [format %.4f [damfi::worst $errors]]]

@@ -1,0 +1,38 @@
+# Inputs beyond both ends, each followed by an in-range sample: wrong codes and missed OVR.
+set here [file dirname [info script]]
+source [file join $here .. scripts damfi measure.tcl]
+source [file join $here .. scripts damfi bench.tcl]
+source [file join $here converter.tcl]
+
+# level, expected code, expected OVR
+set cases {
+    0.55 0 1   1.01875 33 0
+    0.50 0 1   0.61875 1 0
+    0.30 0 1   1.20625 48 0
+    0.00 0 1   0.80625 16 0
+    1.45 63 1  1.38125 62 0
+    1.50 63 1  0.63125 2 0
+    1.80 63 1  1.00625 32 0
+}
+set levels {}
+set codes {}
+set flags {}
+foreach {level code over} $cases {
+    lappend levels $level
+    lappend codes $code
+    lappend flags $over
+}
+
+set run [damfi::converter_run overrange $levels]
+set wrong_codes 0
+set ovr_misses 0
+foreach code [dict get $run codes] over [dict get $run ovr] expected $codes flag $flags level $levels {
+    if {$code != $expected} {
+        incr wrong_codes
+    }
+    if {$over != $flag} {
+        incr ovr_misses
+    }
+    puts "level $level: code $code (expected $expected), ovr $over (expected $flag)"
+}
+damfi::print_figures [dict create wrong_codes $wrong_codes ovr_misses $ovr_misses]

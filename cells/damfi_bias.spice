@@ -1,0 +1,43 @@
+.subckt damfi_bias vtail vdd vss
+
+* CONSTANT-GM CORE
+xdiode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; one unit, weak inversion
+xwide0 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; eight units, ln 8 of gate drive
+xwide1 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xwide2 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xwide3 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xwide4 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xwide5 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xwide6 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xwide7 pgate ngate degen vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
+xrdegen0 degen rdegen1 vss sky130_fd_pr__res_high_po w=1 l=50 ; sets the PTAT current with the folder loads' material
+xrdegen1 rdegen1 rdegen2 vss sky130_fd_pr__res_high_po w=1 l=50
+xrdegen2 rdegen2 rdegen3 vss sky130_fd_pr__res_high_po w=1 l=50
+xrdegen3 rdegen3 rdegen4 vss sky130_fd_pr__res_high_po w=1 l=50
+xrdegen4 rdegen4 vss vss sky130_fd_pr__res_high_po w=1 l=50
+xpmirror ngate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit
+xpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit
+
+* TAIL LINE
+* A branch of its own charges the 44 tail gates, because the core current alone is too slow for them at ss_cold.
+xpcopy0 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; six units
+xpcopy1 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcopy2 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcopy3 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcopy4 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpcopy5 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtaildiode0 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 ; six tail units
+xtaildiode1 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xtaildiode2 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xtaildiode3 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xtaildiode4 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6
+xtaildiode5 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6
+
+* START-UP
+xkickload0 kick vss kick1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak pull-up, four in series
+xkickload1 kick1 vss kick2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkickload2 kick2 vss kick3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkickload3 kick3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkicksense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; core current clears the kick
+xkick pgate kick ngate vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pulls both gate lines toward conduction
+.ends damfi_bias

@@ -1,0 +1,102 @@
+Design notes
+============
+
+Failures met while the converter was built, each with its cause and the fix or the state it was
+left in. Figures come from the schematic, run through ``signoff sim`` at the corner named, unless
+a note says otherwise.
+
+Folder pairs
+------------
+
+**Slope factor.** A pair of nfet_01v8_lvt, W 30 um and L 1.4 um, on a 0.85 uA tail with 82 kOhm
+loads, has a transfer of I R_L tanh(V/(2 n U_T)). Fitted to its DC sweep at tt, n is 1.50 at
+-40 C, 1.39 at 27 C and 1.32 at 105 C, higher than the 1.25 of the plan. At W 15 um and L 2.8 um
+(the same area) n rises to 1.53 at 27 C, because the pair leaves weak inversion, so the wide,
+short pair stays.
+
+**Slope at the comparators.** With ring segments of half a folder load the smallest crossing
+slope was 3.8 mV per LSB at tt. Raising each ring segment to a full load (83 kOhm) brought it to
+4.7 mV per LSB in a DC sweep with ideal bias and 4.8 mV per LSB with the real bias (``core``
+bench), still short of the 5 mV per LSB of the plan. The higher n costs the difference. Raising
+I_t R_L would take the top pair out of saturation at ss_hot, where it keeps only 0.13 V of V_DS
+at 82 kOhm. The ``fine_slope`` row stays pending.
+
+**Tail output resistance.** The static transitions carried a systematic error of up to 0.27 LSB
+at tt and 0.45 LSB at ss_hot, falling towards the top of the range. With ideal tail currents it
+vanished (0.017 LSB RMS). The tails of pairs whose tap lies above the input sit at a drain
+voltage that rises with the tap, so their currents rise with the tap (about 0.6 % per 100 mV,
+20 MOhm), and the alternating sum of these currents lands on the loads. Longer tails (L 12 and
+16 um) did not change it, because the kit's model keeps the same output conductance there. A
+cascode has no headroom at ss_cold, where the tail keeps 0.11 to 0.18 V. The error is left in
+the budget and printed by the ``core`` bench (``core_transition_error``).
+
+Track-and-hold
+--------------
+
+**pfet_01v8_lvt length.** The first switch used pfet_01v8_lvt at L 0.15 um and the deck would not
+load. The device has no model below L 0.35 um.
+
+**Time constant across the range.** A switch of 8 um and 16 um moved the tracking time constant
+by 3.5 ns over 0.6 to 1.4 V at ss_cold, with the worst point in the middle, where both devices
+are weakest. At 48 um and 96 um the change fell to 1.4 ns with ideal clock edges and a 3 pF load.
+The pedestal then varied by 0.25 LSB with half-size dummies, and the dummies were tuned to 32 um
+(nfet) and 84 um (pfet), which left 0.03 LSB. With the clock generator and the real load on the
+held node (core and all comparators) the ``th`` bench gives 10.4, 13.5 and 11.5 ns at 0.6, 1.0
+and 1.4 V, a change of 3.1 ns, against 1.5 ns. The load on the held node is larger than the 3 pF
+the plan assumed. ``th_tau_change`` stays pending.
+
+Ladder
+------
+
+**Kickback of the folder pairs.** The ``settle`` bench at ss_cold gave 1.48 LSB against 0.25 LSB.
+A full-scale step on the held node moves the common source of every pair that it passes by up to
+0.8 V, and each tap-side device, cut off, couples about 13 fC through its overlap capacitance
+into its tap. Tap 33 jumped by 45 mV and took over 1 us to recover, because the 274 kOhm ladder
+with its tap capacitance is a distributed RC line. The 1 pF decoupling of the coarse taps made it
+worse, from 0.25 to 0.54 LSB 300 ns after the step, because it slows the line.
+
+A study on the core and ladder alone at ss_cold, with a full-scale step on the held node through
+1 kOhm, gave these errors of the folded outputs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ladder
+     - 150 ns
+     - 300 ns
+     - 400 ns
+   * - 4.3 kOhm units, coarse taps decoupled
+     - 0.86 LSB
+     - 0.54 LSB
+     - 0.39 LSB
+   * - 4.3 kOhm units, no decoupling
+     - 1.41 LSB
+     - 0.25 LSB
+     - 0.11 LSB
+   * - 2.1 kOhm units
+     - 0.59 LSB
+     - 0.11 LSB
+     - 0.07 LSB
+   * - 1.4 kOhm units
+     - 0.37 LSB
+     - 0.10 LSB
+     - 0.07 LSB
+   * - 1.1 kOhm units
+     - 0.30 LSB
+     - 0.10 LSB
+     - 0.07 LSB
+
+The coarse and range comparators now read a string of their own (16 units of 32 kOhm, 1.6 uA),
+so their decoupling no longer loads the folder taps. Only the two range taps, 4 units from a
+reference, keep a capacitor on the main ladder. Even 1.1 kOhm units leave 0.30 LSB at 150 ns, at
+four times the ladder current and its copy (about 30 uW more), so the unit stays at 4.3 kOhm for
+now and ``folder_settling`` stays pending. In normal operation the held node moves when tracking
+starts, 390 ns before the point that the row measures, where the error is 0.1 LSB.
+
+Simulation time
+---------------
+
+A whole-converter transient ran at 48 ms a time point, 750 points a conversion: 52 minutes for
+the 128-sample ramp. XSPICE devices lower trtol to 1, which tripled the time points without
+changing a code. Setting ``xtrtol`` to 7, the KLU solver and a 5 ns print step cut a 3 us test
+from 119 s to 51 s with the same codes.

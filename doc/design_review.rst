@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by readings that had only the
+specification and the plan. Each reading worked concrete cases through the plan with numbers:
+headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU
+time of the longest run. The plan was then fixed. A second reading of the fixed plan added the
+cases R1 to R3. The table keeps every failing case with the fix and the test or run that covers
+it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 1
+     - critical
+     - The fine code wraps to 0 at tap 64 on the ring node between F3 (tap 63) and the
+       inverted F0 (tap 65). F0's crossing at tap 65 has no outer neighbour and moves inward at
+       105 C, so ramp sample 127 reads 48 with only seven coarse comparators: a 15-code error and
+       a decrease at ss_hot and ff_hot.
+     - Eight coarse comparators on taps 4 to 60, all in the quadrature decode; P = 4 forces 63
+       and raises OVR, so the wrap may sit anywhere from tap 60 to 68.
+     - ``ramp`` rows at ss_hot and ff_hot; ``overrange`` bench at 1.45, 1.5 and 1.8 V.
+   * - 2
+     - critical
+     - With one over-range pair at each end the end transitions sit up to 0.74 LSB off at 105 C,
+       and an extension string 10 % short adds 0.5 LSB. A foot device under the lower string makes
+       it 22 % short at 105 C.
+     - Two over-range pairs below, fed by a 48-unit string from VREFN straight to VSS, exact by
+       ratio; one above, fed by a copy of the ladder current within 3 %. The top keeps 0.2 to
+       0.4 LSB of systematic error at 105 C.
+     - ``ramp`` rows at every corner; ``ladder`` bench (``ladder_upper_spacing``,
+       ``ladder_lower_error``) at every corner.
+   * - 3
+     - critical
+     - The fine-threshold budget left out the ring's loading and the 1.7-fold weight of a pair's
+       own offset, and came to 0.36 to 0.38 LSB against 0.35 LSB.
+     - Pair W L at least 40 um2, tails 0.5 %, loads 0.15 %, fine comparator sigma at most 0.8 mV,
+       slope at every comparator at least 5 mV per LSB.
+     - ``fine_threshold_sigma`` (``mismatch`` bench, 20 seeds); ``fine_slope`` (``core`` bench).
+   * - 4
+     - critical
+     - The tails sized for 0.5 % matching put 13 to 36 pF on the tail line, which a 2 uA bias
+       charges in 11 to 16 us at ss_cold, while a bench with one tail shows 0.3 us.
+     - A separate diode branch of about 5 uA drives the tail line; the start-up bench carries all
+       44 tails and the extension current copy.
+     - ``bias_startup`` at every corner, VDD ramps of 1 us and 100 us.
+   * - 5
+     - major
+     - No CPU budget: a whole-converter ramp with the kit-cell encoder takes 15 to 36 minutes on
+       one core, run twice a corner.
+     - The ramp runs once a corner with the encoder RTL in d_cosim; the power bench keeps the
+       kit-cell netlist; the mismatch bench strobes at 10 MHz; every bench sets ``minutes``.
+     - CPU time of each bench in the README's results table.
+   * - 6
+     - major
+     - Below tap -8 every folder saturates and ring node 7 loses its signal, so at 0 V about half
+       of the dies read code 7 with OVR low.
+     - Range comparators on tap -4 (pfet_01v8_lvt inputs) and tap 68 force 0 or 63 and raise
+       OVR.
+     - ``overrange`` bench at 0.55, 0.5, 0.3 and 0 V, each followed by an in-range sample.
+   * - 7
+     - minor
+     - The SINAD estimate undercounted static error (0.7 dB, not 1.0 dB) and T/H distortion
+       (0.1 dB, not 0.3 dB).
+     - Estimate corrected to about 36.6 dB; the T/H time-constant change across the range is
+       capped at 1.5 ns.
+     - ``th`` bench (``th_tau_change`` at ss_cold, ``th_pedestal_change``); ``model_sinad``
+       once the model is built.
+   * - 8
+     - minor
+     - With t7 tripping before t6 at a fold boundary the count reads 9 where 7 is right, then 8:
+       a 2-LSB decrease.
+     - A three-input majority filter over the circular code t0..t7, ~t0..~t7 before the count.
+     - ``encoder`` bench cases with swapped neighbours at every fold boundary.
+   * - R1
+     - major
+     - The start-up row passes when the bias never starts: with the loop stuck at zero current
+       the final tail current is leakage, which "settles" at once.
+     - The start-up bench reports a settling time only when every final tail current and the
+       extension current lie within 10 % of their live operating point, found with a nodeset
+       before the transient from zero.
+     - ``bias_startup``; the planted fault ``bias_no_startup``.
+   * - R2
+     - major
+     - The upper extension string needs a copy of the ladder current, but the bias offers only a
+       PTAT current, which makes the upper step 26 % wide at 105 C.
+     - ``damfi_extref``: a replica string held at exactly VREFN whose current is mirrored into the
+       upper string; the PTAT bias no longer feeds it.
+     - ``ladder`` bench (``ladder_upper_spacing``) at every corner; ``bias_startup`` carries the
+       copy as load.
+   * - R3
+     - major
+     - Rows that the specification states on the extracted core can pass on the schematic core,
+       because nothing passes an extracted netlist to the benches.
+     - The rows on the extracted core stay pending until the core is drawn and its extracted
+       netlist replaces the schematic in those benches.
+     - ``signoff/pending`` rows for ``ramp_error``, ``ramp_decreases``, ``fine_threshold_sigma``
+       and ``folder_settling``.

@@ -1,0 +1,86 @@
+# Deck writing and ngspice runs for the command benches; a run that cannot complete raises an error.
+package require Tcl 8.6
+namespace eval ::damfi {}
+
+proc ::damfi::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "environment variable $name is not set; run this bench through signoff"
+    }
+    return $::env($name)
+}
+
+# Lines that load the corner's models and the listed cells, then the project's upper levels.
+proc ::damfi::deck_head {title levels} {
+    set root [pwd]
+    set lines [list $title]
+    lappend lines ".include [environment SIGNOFF_HEADER]"
+    lappend lines ".include [environment SIGNOFF_NETLIST]"
+    foreach level $levels {
+        set path [file join $root $level]
+        if {![file exists $path]} {
+            error "missing level $level"
+        }
+        set handle [open $path r]
+        set text [read $handle]
+        close $handle
+        # a level that names $ROOT is copied into the run folder with the project root filled in
+        if {[string first {$ROOT} $text] >= 0} {
+            set path [file join [environment SIGNOFF_DIR] [file tail $level]]
+            set handle [open $path w]
+            puts -nonewline $handle [string map [list {$ROOT} $root] $text]
+            close $handle
+        }
+        lappend lines ".include $path"
+    }
+    return $lines
+}
+
+# Run one deck in the run folder; ngspice's own errors, an aborted analysis or a missing table fail the run.
+proc ::damfi::run_deck {name lines {tables {}}} {
+    set folder [environment SIGNOFF_DIR]
+    set deck [file join $folder $name.sp]
+    set handle [open $deck w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    set log [file join $folder $name.log]
+    foreach table $tables {
+        file delete -force [file join $folder $table]
+    }
+    # ngspice writes its tables into the folder it runs in
+    set root [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck >& $log} message]
+    cd $root
+    if {$failed} {
+        error "ngspice failed on $deck: $message (see $log)"
+    }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)singular matrix}} {
+        if {[regexp -line $pattern $text line]} {
+            error "ngspice reported '$line' in $log"
+        }
+    }
+    foreach table $tables {
+        if {![file exists [file join $folder $table]]} {
+            error "ngspice wrote no $table (see $log)"
+        }
+    }
+    return $text
+}
+
+# A piecewise-linear source of held levels, each changing at its time with a finite edge.
+proc ::damfi::pwl_steps {name plus minus levels change_times edge} {
+    set points [list 0 [lindex $levels 0]]
+    foreach level [lrange $levels 1 end] t [lrange $change_times 1 end] previous [lrange $levels 0 end-1] {
+        lappend points [format %.6e $t] $previous [format %.6e [expr {$t + $edge}]] $level
+    }
+    return "$name $plus $minus pwl($points)"
+}
+
+# Control lines that every transient shares. XSPICE devices lower trtol to 1, which triples
+# the time points of a converter run for no change in its codes, so it goes back to 7.
+proc ::damfi::spice_settings {} {
+    list "set num_threads=1" "option klu" "set xtrtol=7" "set wr_singlescale" "set wr_vecnames"
+}

@@ -1,0 +1,324 @@
+# Figures computed from ngspice wrdata tables; every proc raises an error on input it cannot read.
+package require Tcl 8.6
+namespace eval ::damfi {}
+
+# TABLES
+
+# Read a wrdata file written with wr_singlescale and wr_vecnames: a header of names, then numeric rows.
+proc ::damfi::read_table {path} {
+    if {![file exists $path]} {
+        error "no table at $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set lines [lmap line [split $text "\n"] {
+        if {[string trim $line] eq ""} continue
+        set line
+    }]
+    if {[llength $lines] < 2} {
+        error "table $path has no data rows"
+    }
+    set names [lmap name [lindex $lines 0] {string tolower $name}]
+    set columns [dict create]
+    foreach name $names {
+        dict set columns $name {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        if {[llength $line] != [llength $names]} {
+            error "table $path row $row has [llength $line] fields, expected [llength $names]"
+        }
+        foreach name $names field $line {
+            if {![string is double -strict $field]} {
+                error "table $path row $row: '$field' is not a number"
+            }
+            dict lappend columns $name $field
+        }
+    }
+    return $columns
+}
+
+proc ::damfi::column {table name} {
+    set key [string tolower $name]
+    if {![dict exists $table $key]} {
+        error "table has no column $name (has [dict keys $table])"
+    }
+    return [dict get $table $key]
+}
+
+# Linear interpolation of values at time t; times must rise.
+proc ::damfi::value_at {times values t} {
+    set count [llength $times]
+    if {$count == 0 || $count != [llength $values]} {
+        error "value_at needs equal, non-empty time and value lists"
+    }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "time $t lies outside the table ([lindex $times 0] to [lindex $times end])"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v1
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# CODES
+
+# Output codes at the given times from bit columns, least significant first, against a logic threshold.
+proc ::damfi::codes_at {table bits times threshold} {
+    set time [column $table time]
+    set codes {}
+    foreach t $times {
+        set code 0
+        set weight 1
+        foreach bit $bits {
+            if {[value_at $time [column $table $bit] $t] > $threshold} {
+                incr code $weight
+            }
+            set weight [expr {$weight * 2}]
+        }
+        lappend codes $code
+    }
+    return $codes
+}
+
+# Largest distance from the ideal code and the count of samples below their predecessor.
+proc ::damfi::ramp_figures {codes ideal} {
+    if {[llength $codes] == 0 || [llength $codes] != [llength $ideal]} {
+        error "ramp_figures needs equal, non-empty code and ideal lists"
+    }
+    set worst 0
+    set decreases 0
+    set previous {}
+    foreach code $codes expected $ideal {
+        set error [expr {abs($code - $expected)}]
+        if {$error > $worst} {
+            set worst $error
+        }
+        if {$previous ne "" && $code < $previous} {
+            incr decreases
+        }
+        set previous $code
+    }
+    return [dict create max_error_lsb $worst decreases $decreases]
+}
+
+# Ideal code of sample n of the full-scale ramp, which sits at (n + 0.5)/2 LSB above VREFN.
+proc ::damfi::ramp_ideal {count} {
+    set codes {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend codes [expr {int(floor(($n + 0.5) / 2.0))}]
+    }
+    return $codes
+}
+
+# Largest difference between two code lists and the share of equal codes in percent.
+proc ::damfi::code_agreement {first second} {
+    if {[llength $first] == 0 || [llength $first] != [llength $second]} {
+        error "code_agreement needs equal, non-empty code lists"
+    }
+    set equal 0
+    set worst 0
+    foreach a $first b $second {
+        set difference [expr {abs($a - $b)}]
+        if {$difference == 0} {
+            incr equal
+        }
+        if {$difference > $worst} {
+            set worst $difference
+        }
+    }
+    return [dict create match_pct [expr {100.0 * $equal / [llength $first]}] max_diff_codes $worst]
+}
+
+# THRESHOLDS
+
+# Input levels at which a comparator's decisions change, from a rising staircase.
+# Each threshold is the midpoint of the two steps around the change; the result holds
+# {level direction} pairs, direction 1 for a rise of the output and -1 for a fall.
+proc ::damfi::thresholds {levels decisions} {
+    if {[llength $levels] < 2 || [llength $levels] != [llength $decisions]} {
+        error "thresholds needs equal lists of at least two levels and decisions"
+    }
+    set found {}
+    set previous_level [lindex $levels 0]
+    set previous [lindex $decisions 0]
+    foreach level [lrange $levels 1 end] decision [lrange $decisions 1 end] {
+        if {$level <= $previous_level} {
+            error "staircase levels must rise ($level after $previous_level)"
+        }
+        if {$decision ni {0 1}} {
+            error "decision '$decision' is not 0 or 1"
+        }
+        if {$decision != $previous} {
+            set direction [expr {$decision ? 1 : -1}]
+            lappend found [list [expr {($level + $previous_level) / 2.0}] $direction]
+        }
+        set previous_level $level
+        set previous $decision
+    }
+    return $found
+}
+
+# Error of each threshold, in LSB, against the nearest whole tap.
+proc ::damfi::tap_errors {thresholds} {
+    lmap item $thresholds {
+        set level [lindex $item 0]
+        expr {$level - round($level)}
+    }
+}
+
+proc ::damfi::rms {values} {
+    if {[llength $values] == 0} {
+        error "rms of an empty list"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value * $value}]
+    }
+    return [expr {sqrt($sum / [llength $values])}]
+}
+
+# Largest magnitude of a list, whichever its position or sign.
+proc ::damfi::worst {values} {
+    if {[llength $values] == 0} {
+        error "worst of an empty list"
+    }
+    set result 0.0
+    foreach value $values {
+        if {abs($value) > $result} {
+            set result [expr {abs($value)}]
+        }
+    }
+    return $result
+}
+
+# SETTLING
+
+# Error of a settling output in LSB-equivalents: its distance from the final value over the crossing slope.
+proc ::damfi::settle_error_lsb {value final slope} {
+    if {$slope == 0} {
+        error "settling error needs a non-zero slope"
+    }
+    return [expr {abs($value - $final) / abs($slope)}]
+}
+
+# Zero crossings of a folded signal from a sweep, as {level slope} pairs: the level interpolated
+# between the two points around the crossing, the slope per unit of level between them.
+proc ::damfi::crossing_levels {levels values} {
+    set count [llength $levels]
+    if {$count < 2 || $count != [llength $values]} {
+        error "crossings need equal lists of at least two points"
+    }
+    set found {}
+    for {set i 1} {$i < $count} {incr i} {
+        set a [lindex $values [expr {$i - 1}]]
+        set b [lindex $values $i]
+        if {($a < 0 && $b >= 0) || ($a > 0 && $b <= 0)} {
+            set x0 [lindex $levels [expr {$i - 1}]]
+            set dx [expr {[lindex $levels $i] - $x0}]
+            set slope [expr {($b - $a) / $dx}]
+            lappend found [list [expr {$x0 - $a / $slope}] $slope]
+        }
+    }
+    if {[llength $found] == 0} {
+        error "the signal does not cross zero"
+    }
+    return $found
+}
+
+proc ::damfi::crossing_slopes {levels values} {
+    lmap item [crossing_levels $levels $values] {lindex $item 1}
+}
+
+# POWER
+
+# Average power over [t0, t1] drawn from supplies; each source is {voltage_column current_column}
+# with ngspice's sign, in which a source that delivers power shows a negative current.
+proc ::damfi::mean_power {table sources t0 t1} {
+    if {$t1 <= $t0} {
+        error "power window must have t1 after t0"
+    }
+    set time [column $table time]
+    if {$t0 < [lindex $time 0] || $t1 > [lindex $time end]} {
+        error "power window $t0 to $t1 lies outside the table"
+    }
+    set energy 0.0
+    foreach source $sources {
+        lassign $source vname iname
+        set voltage [column $table $vname]
+        set current [column $table $iname]
+        set previous_t $t0
+        set previous_p [expr {-[value_at $time $voltage $t0] * [value_at $time $current $t0]}]
+        foreach t $time v $voltage i $current {
+            if {$t <= $t0} continue
+            if {$t >= $t1} break
+            set p [expr {-$v * $i}]
+            set energy [expr {$energy + 0.5 * ($p + $previous_p) * ($t - $previous_t)}]
+            set previous_t $t
+            set previous_p $p
+        }
+        set p [expr {-[value_at $time $voltage $t1] * [value_at $time $current $t1]}]
+        set energy [expr {$energy + 0.5 * ($p + $previous_p) * ($t1 - $previous_t)}]
+    }
+    return [expr {$energy / ($t1 - $t0)}]
+}
+
+# TRACKING
+
+# Time constant of a first-order step response from the times it reaches 1 - 1/e and 1 - 1/e^2
+# of its final step; the difference of the two is one time constant.
+proc ::damfi::step_tau {times values t_step initial final} {
+    set step [expr {$final - $initial}]
+    if {$step == 0} {
+        error "step_tau needs a non-zero step"
+    }
+    set targets [list [expr {1.0 - exp(-1)}] [expr {1.0 - exp(-2)}]]
+    set crossings {}
+    foreach target $targets {
+        set crossed {}
+        set previous_t {}
+        set previous_share {}
+        foreach t $times v $values {
+            if {$t < $t_step} continue
+            set share [expr {($v - $initial) / $step}]
+            if {$previous_t ne "" && $previous_share < $target && $share >= $target} {
+                set crossed [expr {$previous_t + ($target - $previous_share) * ($t - $previous_t) / ($share - $previous_share)}]
+                break
+            }
+            set previous_t $t
+            set previous_share $share
+        }
+        if {$crossed eq ""} {
+            error "the step never reaches [format %.3f $target] of its final value"
+        }
+        lappend crossings $crossed
+    }
+    return [expr {[lindex $crossings 1] - [lindex $crossings 0]}]
+}
+
+# FIGURES
+
+proc ::damfi::print_figures {figures} {
+    dict for {name value} $figures {
+        if {![string is double -strict $value]} {
+            error "figure $name is not a number: $value"
+        }
+        puts "$name = $value"
+    }
+}

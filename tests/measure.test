@@ -1,0 +1,168 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. scripts damfi measure.tcl]
+set cases [file join [file dirname [info script]] cases]
+
+# TABLES
+test read-table-1 {columns by lower-case name} -body {
+    set table [damfi::read_table [file join $cases table_ok.txt]]
+    list [llength [damfi::column $table time]] [lindex [damfi::column $table V(DOUT1)] 2]
+} -result {4 0.0}
+test read-table-2 {a missing file fails} -body {
+    damfi::read_table [file join $cases no_such_table.txt]
+} -returnCodes error -match glob -result {no table at *}
+test read-table-3 {a garbled number fails} -body {
+    damfi::read_table [file join $cases table_garbled.txt]
+} -returnCodes error -match glob -result {*is not a number}
+test read-table-4 {a short row fails} -body {
+    damfi::read_table [file join $cases table_ragged.txt]
+} -returnCodes error -match glob -result {*has 2 fields, expected 3}
+test read-table-5 {a header alone fails} -body {
+    damfi::read_table [file join $cases table_header_only.txt]
+} -returnCodes error -match glob -result {*has no data rows}
+test column-1 {an absent column fails} -body {
+    damfi::column [damfi::read_table [file join $cases table_ok.txt]] v(ovr)
+} -returnCodes error -match glob -result {table has no column*}
+test value-at-1 {interpolates between points} -body {
+    damfi::value_at {0 1 3} {0 10 30} 2.0
+} -result 20.0
+test value-at-2 {outside the table fails} -body {
+    damfi::value_at {0 1} {0 1} 2
+} -returnCodes error -match glob -result {*outside the table*}
+
+# CODES
+test codes-1 {bits weigh least significant first} -body {
+    set table [damfi::read_table [file join $cases table_ok.txt]]
+    damfi::codes_at $table {v(dout0) v(dout1)} {0 1.0e-6 2.0e-6 3.0e-6} 0.9
+} -result {2 3 1 0}
+test codes-2 {swapped bit order reads other codes} -body {
+    set table [damfi::read_table [file join $cases table_ok.txt]]
+    damfi::codes_at $table {v(dout1) v(dout0)} {0 1.0e-6 2.0e-6 3.0e-6} 0.9
+} -result {1 3 2 0}
+test ramp-ideal-1 {two samples a code, the first at a quarter LSB} -body {
+    damfi::ramp_ideal 6
+} -result {0 0 1 1 2 2}
+test ramp-ideal-2 {the last of 128 samples reads 63} -body {
+    lindex [damfi::ramp_ideal 128] end
+} -result 63
+test ramp-1 {a perfect ramp} -body {
+    damfi::ramp_figures {0 0 1 1 2 2} {0 0 1 1 2 2}
+} -result {max_error_lsb 0 decreases 0}
+test ramp-2 {a 2-code error late in the ramp} -body {
+    damfi::ramp_figures {0 0 1 1 2 4} {0 0 1 1 2 2}
+} -result {max_error_lsb 2 decreases 0}
+test ramp-3 {the larger error wins in either order} -body {
+    list [dict get [damfi::ramp_figures {1 0 3 1} {0 0 1 1}] max_error_lsb] \
+         [dict get [damfi::ramp_figures {0 2 1 1} {0 0 1 1}] max_error_lsb]
+} -result {2 2}
+test ramp-4 {a decrease counts once, an equal pair not at all} -body {
+    dict get [damfi::ramp_figures {0 1 1 0 2 2} {0 0 1 1 2 2}] decreases
+} -result 1
+test ramp-5 {unequal lists fail} -body {
+    damfi::ramp_figures {0 1} {0}
+} -returnCodes error -match glob -result {*equal, non-empty*}
+test agreement-1 {share of equal codes and largest difference} -body {
+    damfi::code_agreement {0 1 2 3} {0 1 3 5}
+} -result {match_pct 50.0 max_diff_codes 2}
+test agreement-2 {the order of the lists does not matter} -body {
+    damfi::code_agreement {0 1 3 5} {0 1 2 3}
+} -result {match_pct 50.0 max_diff_codes 2}
+
+# THRESHOLDS
+test thresholds-1 {a rise and a fall at their midpoints} -body {
+    damfi::thresholds {0.0 0.125 0.25 0.375 0.5} {0 0 1 1 0}
+} -result {{0.1875 1} {0.4375 -1}}
+test thresholds-2 {a falling staircase fails} -body {
+    damfi::thresholds {0.0 0.25 0.125} {0 0 1}
+} -returnCodes error -match glob -result {staircase levels must rise*}
+test thresholds-3 {a decision that is not a bit fails} -body {
+    damfi::thresholds {0.0 0.25} {0 x}
+} -returnCodes error -match glob -result {decision 'x'*}
+test tap-errors-1 {signed distance to the nearest tap} -body {
+    damfi::tap_errors {{16.25 1} {16.75 -1}}
+} -result {0.25 -0.25}
+test rms-1 {known rms} -body {
+    damfi::rms {3 -4 0 0}
+} -result 2.5
+test worst-1 {largest magnitude in either order} -body {
+    list [damfi::worst {0.1 -0.3}] [damfi::worst {-0.3 0.1}]
+} -result {0.3 0.3}
+test worst-2 {an empty list fails} -body {
+    damfi::worst {}
+} -returnCodes error -result {worst of an empty list}
+
+# SETTLING
+test settle-1 {error over slope} -body {
+    damfi::settle_error_lsb 1.0030 1.0010 0.004
+} -match glob -result 0.5*
+test settle-2 {the sign of the slope does not matter} -body {
+    damfi::settle_error_lsb 1.0010 1.0030 -0.004
+} -match glob -result 0.5*
+test settle-3 {zero slope fails} -body {
+    damfi::settle_error_lsb 1 1 0
+} -returnCodes error -match glob -result {*non-zero slope}
+test slope-1 {a rising and a falling crossing with their signs} -body {
+    lmap slope [damfi::crossing_slopes {0 1 2 3 4 5} {-0.008 -0.003 0.002 0.007 0.001 -0.009}] {
+        format %.4f $slope
+    }
+} -result {0.0050 -0.0100}
+test slope-2 {a falling crossing first keeps the order} -body {
+    damfi::crossing_slopes {0 1 2 3} {0.008 0.003 -0.002 0.005}
+} -result {-0.005 0.007}
+test slope-3 {no crossing fails} -body {
+    damfi::crossing_slopes {0 1} {0.1 0.2}
+} -returnCodes error -result {the signal does not cross zero}
+
+test crossings-1 {levels interpolated inside each step} -body {
+    lmap item [damfi::crossing_levels {0 1 2 3 4 5} {-0.008 -0.003 0.002 0.007 0.001 -0.009}] {
+        format %.2f [lindex $item 0]
+    }
+} -result {1.60 4.10}
+test crossings-2 {unequal lists fail} -body {
+    damfi::crossing_levels {0 1 2} {0.1 -0.1}
+} -returnCodes error -match glob -result {crossings need equal lists*}
+
+# POWER
+test power-1 {supply current ramps from 10 to 30 uA over the middle microsecond} -body {
+    set table [damfi::read_table [file join $cases table_ok.txt]]
+    format %.4e [damfi::mean_power $table {{v(vdd) i(vdd)}} 0.0 3.0e-6]
+} -result [format %.4e [expr {1.8 * 20e-6}]]
+test power-2 {a window outside the table fails} -body {
+    set table [damfi::read_table [file join $cases table_ok.txt]]
+    damfi::mean_power $table {{v(vdd) i(vdd)}} 0.0 4.0e-6
+} -returnCodes error -match glob -result {power window*outside*}
+test power-3 {a reversed window fails} -body {
+    set table [damfi::read_table [file join $cases table_ok.txt]]
+    damfi::mean_power $table {{v(vdd) i(vdd)}} 2.0e-6 1.0e-6
+} -returnCodes error -match glob -result {power window must*}
+
+# TRACKING
+test tau-1 {a 3 ns exponential} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {$i * 0.1e-9}]
+        lappend times $t
+        lappend values [expr {0.6 + 0.8 * (1 - exp(-$t / 3e-9))}]
+    }
+    format %.3e [damfi::step_tau $times $values 0 0.6 1.4]
+} -result 3.000e-09
+test tau-2 {a falling step gives the same constant} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 400} {incr i} {
+        set t [expr {$i * 0.1e-9}]
+        lappend times $t
+        lappend values [expr {1.4 - 0.8 * (1 - exp(-$t / 6e-9))}]
+    }
+    format %.3e [damfi::step_tau $times $values 0 1.4 0.6]
+} -result 6.000e-09
+test tau-3 {a step that never arrives fails} -body {
+    damfi::step_tau {0 1 2} {0 0.1 0.2} 0 0 1
+} -returnCodes error -match glob -result {the step never reaches*}
+
+test figures-1 {a figure that is not a number fails} -body {
+    damfi::print_figures {power_uw nan?}
+} -returnCodes error -match glob -result {figure power_uw is not a number*}
+
+cleanupTests
