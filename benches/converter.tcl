@@ -1,4 +1,3 @@
-# The whole converter in one transient: bench sources, clock phases and code read-out.
 namespace eval ::damfi {
     variable vrefn 0.6
     variable vrefp 1.4

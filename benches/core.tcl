@@ -1,4 +1,3 @@
-# Static transfer of the core: crossing slopes at the comparator inputs and transition errors.
 set here [file dirname [info script]]
 source [file join $here .. scripts damfi measure.tcl]
 source [file join $here .. scripts damfi bench.tcl]

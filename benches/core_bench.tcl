@@ -1,4 +1,3 @@
-# Ladder, bias, core and fine comparators with the clock generator, VH left to the caller.
 namespace eval ::damfi {
     variable vrefn 0.6
     variable vrefp 1.4

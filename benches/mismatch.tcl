@@ -1,13 +1,12 @@
-# Fine thresholds from a 1/4 LSB staircase over taps 16 to 48, comparators strobed at 5 MHz.
-# The staircase reaches half an LSB past both ends, so the transitions on taps 16 and 48 lie inside it.
-# At 10 MHz the reset kickback of the comparators was still on the ring at the next strobe and
-# moved every threshold by 0.2 to 0.6 LSB, so the strobe runs at 5 MHz and the step is coarser
-# to hold the run time; the 1/8 LSB quantization it gives up adds 0.07 LSB RMS.
 set here [file dirname [info script]]
 source [file join $here .. scripts damfi measure.tcl]
 source [file join $here .. scripts damfi bench.tcl]
 source [file join $here core_bench.tcl]
 
+# At 10 MHz the reset kickback of the comparators was still on the ring at the next strobe and
+# moved every threshold by 0.2 to 0.6 LSB, so the strobe runs at 5 MHz, and the step is 1/4 LSB
+# to hold the run time. The quantization adds 0.07 LSB RMS. The staircase reaches half an LSB
+# past taps 16 and 48, so the transitions on those taps lie inside it.
 set period 200e-9
 set warmup 3
 set levels {}

@@ -1,4 +1,3 @@
-# Inputs beyond both ends, each followed by an in-range sample: wrong codes and missed OVR.
 set here [file dirname [info script]]
 source [file join $here .. scripts damfi measure.tcl]
 source [file join $here .. scripts damfi bench.tcl]

@@ -1,5 +1,3 @@
-# Converter power from VDD, VREFP and VREFN, with the encoder as kit cells, over 16 conversions
-# of a full-scale ramp after 4 of warm-up.
 set here [file dirname [info script]]
 source [file join $here .. scripts damfi measure.tcl]
 source [file join $here .. scripts damfi bench.tcl]

@@ -1,4 +1,3 @@
-# Whole converter on the 128-sample full-scale ramp: sample n sits at VREFN + (n + 0.5) LSB/2.
 set here [file dirname [info script]]
 source [file join $here .. scripts damfi measure.tcl]
 source [file join $here .. scripts damfi bench.tcl]

@@ -1,4 +1,3 @@
-# Folded-output settling after full-scale steps that reach the hold edge, with every comparator as load.
 set here [file dirname [info script]]
 source [file join $here .. scripts damfi measure.tcl]
 source [file join $here .. scripts damfi bench.tcl]

@@ -1,4 +1,3 @@
-# Track-and-hold tracking time constant and pedestal at the bottom, middle and top of the range.
 set here [file dirname [info script]]
 source [file join $here .. scripts damfi measure.tcl]
 source [file join $here .. scripts damfi bench.tcl]

@@ -1,9 +1,9 @@
 .subckt damfi_clkgen clk strobe track track_b clk_enc vdd vss
+
+* INPUT BUFFER
 * Both delays are a res_high_po and cap_mim_m3_1 ramp that starts on the CLK rising edge
 * and is cleared at once on the falling edge. Only the rising edge is delayed, so each
 * output is CLK gated by a late copy of itself.
-
-* INPUT BUFFER
 xinp0 clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; input stage
 xinn0 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; input stage
 xinp1 clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; true clock

@@ -1,10 +1,10 @@
 .subckt damfi_cmp_coarse inp inn strobe outp outn vdd vss
+
+* TAIL AND INPUT PAIR
 * The low-Vt pair at W L 2 um2 keeps the offset near 5.5 mV and still conducts with its
 * gates at 0.55 V when slow and cold. The tail is narrow, so the pair sources fall slowly and
 * little gate charge is drawn from the held input and the tap before the decision. With a
 * wide tail the uneven kickback on the two inputs showed up as 30 mV of offset at 1.4 V.
-
-* TAIL AND INPUT PAIR
 xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow tail, little charge drawn before the decision
 xinp sp inp tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; W L for offset
 xinn sn inn tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; W L for offset

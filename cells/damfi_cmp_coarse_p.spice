@@ -1,9 +1,9 @@
 .subckt damfi_cmp_coarse_p inp inn strobe outp outn vdd vss
+
+* STROBE INVERTER
 * The PMOS StrongARM decides while its tail gate is low, so the strobe is inverted here.
 * The low-Vt pair at W L 6 um2 keeps the offset near 6.3 mV. The tail is narrow for the
 * same reason as in damfi_cmp_coarse, to keep kickback off the tap before the decision.
-
-* STROBE INVERTER
 xstbp strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives tail and resets
 xstbn strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; drives tail and resets
 

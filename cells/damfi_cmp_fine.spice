@@ -1,12 +1,12 @@
 .subckt damfi_cmp_fine inp inn strobe outp outn vdd vss
+
+* TAIL AND INPUT PAIR
 * The input pair is regular-Vt nfet_01v8 at W L 60 um2, which puts its own offset near
 * 0.6 mV and leaves room for the latch inside the 0.8 mV budget. The tail is kept weak so
 * the pair integrates near weak inversion, which raises its gain over the latch offset and
 * slows the fall of the pair sources, so less gate charge is drawn from the ring before the
 * decision. Reset devices and output buffers are long because their own mismatch reached
 * the input through the reset release and the load on xp and xn.
-
-* TAIL AND INPUT PAIR
 xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; moderate current, pair near weak inversion
 xinp sp inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; W L for offset
 xinn sn inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; W L for offset

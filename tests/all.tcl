@@ -1,4 +1,3 @@
-# Runs every tcltest file under tests/ in its own tclsh and sums their counts.
 set here [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0

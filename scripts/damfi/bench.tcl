@@ -1,4 +1,3 @@
-# Deck writing and ngspice runs for the command benches; a run that cannot complete raises an error.
 package require Tcl 8.6
 namespace eval ::damfi {}
 

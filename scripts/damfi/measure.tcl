@@ -1,4 +1,3 @@
-# Figures computed from ngspice wrdata tables; every proc raises an error on input it cannot read.
 package require Tcl 8.6
 namespace eval ::damfi {}
 
