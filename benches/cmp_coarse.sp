@@ -137,6 +137,10 @@ alter @vtog_pmos[pulse] = [ -6m 6m 250n 1n 1n 499n 1000n ]
 save v(strobe) v(vdd_low) v(outp_low) v(outn_low) v(vh_low) v(tap_low) i(vsup_low) v(vdd_high) v(outp_high) v(outn_high) v(vh_high) v(tap_high) i(vsup_high) v(vdd_pmos) v(outp_pmos) v(outn_pmos) v(vh_pmos) v(tap_pmos) i(vsup_pmos)
 tran 0.1n 1.6u
 let half = v(vdd_low)[0]/2
+* a sample whose threshold moved with the last decision may give no edge to time; the
+* decision then reads as 1000 ns, and its error count says why
+let tpos_low = 1e-6
+let tneg_low = 1e-6
 meas tran tpos_low trig v(strobe) val=half rise=1 td=500n targ v(outp_low) val=half rise=1 td=500n
 meas tran tneg_low trig v(strobe) val=half rise=1 td=1000n targ v(outn_low) val=half rise=1 td=1000n
 meas tran endpos_low find v(outp_low) at=540n
@@ -176,6 +180,10 @@ echo "kickback_low_mv = $&kickback_low_mv"
 echo "kickback_held_low_mv = $&kickback_held_low_mv"
 echo "energy_low_pj = $&energy_low_pj"
 let half = v(vdd_high)[0]/2
+* a sample whose threshold moved with the last decision may give no edge to time; the
+* decision then reads as 1000 ns, and its error count says why
+let tpos_high = 1e-6
+let tneg_high = 1e-6
 meas tran tpos_high trig v(strobe) val=half rise=1 td=500n targ v(outp_high) val=half rise=1 td=500n
 meas tran tneg_high trig v(strobe) val=half rise=1 td=1000n targ v(outn_high) val=half rise=1 td=1000n
 meas tran endpos_high find v(outp_high) at=540n
@@ -215,6 +223,10 @@ echo "kickback_high_mv = $&kickback_high_mv"
 echo "kickback_held_high_mv = $&kickback_held_high_mv"
 echo "energy_high_pj = $&energy_high_pj"
 let half = v(vdd_pmos)[0]/2
+* a sample whose threshold moved with the last decision may give no edge to time; the
+* decision then reads as 1000 ns, and its error count says why
+let tpos_pmos = 1e-6
+let tneg_pmos = 1e-6
 meas tran tpos_pmos trig v(strobe) val=half rise=1 td=500n targ v(outp_pmos) val=half rise=1 td=500n
 meas tran tneg_pmos trig v(strobe) val=half rise=1 td=1000n targ v(outn_pmos) val=half rise=1 td=1000n
 meas tran endpos_pmos find v(outp_pmos) at=540n

@@ -36,13 +36,7 @@ set first [expr {[lindex $falls 2] - 30e-9}]
 set second [expr {[lindex $falls 3] - 30e-9}]
 lappend lines [damfi::pwl_steps vin insrc 0 {0.6 1.4 0.6} [list 0 $first $second] 2e-9]
 lappend lines "rin insrc vin 1k"
-lappend lines "* coarse and range comparators that load vh in the converter"
-foreach {tap cell} {4 damfi_cmp_coarse 12 damfi_cmp_coarse 20 damfi_cmp_coarse 28 damfi_cmp_coarse
-                    36 damfi_cmp_coarse 44 damfi_cmp_coarse 52 damfi_cmp_coarse 60 damfi_cmp_coarse
-                    68 damfi_cmp_coarse -4 damfi_cmp_coarse_p} {
-    set name [damfi::tap_name $tap]
-    lappend lines "xc$name vh $name strobe c${name} c${name}_b vdd 0 $cell"
-}
+lappend lines {*}[damfi::coarse_lines]
 # the core deck's own hold capacitor stands in for the T/H here, so drop it
 set lines [lsearch -all -inline -not -glob $lines "xch? vh 0 *"]
 set stop [expr {[lindex $rises 4] + 10e-9}]

@@ -24,13 +24,7 @@ set held [linsert $held 0 [lindex $starts 0]]
 set changes [linsert $changes 0 0]
 lappend lines [damfi::pwl_steps vin insrc 0 $held $changes 2e-9]
 lappend lines "rin insrc vin 1k"
-lappend lines "* coarse and range comparators that load vh in the converter"
-foreach {tap cell} {4 damfi_cmp_coarse 12 damfi_cmp_coarse 20 damfi_cmp_coarse 28 damfi_cmp_coarse
-                    36 damfi_cmp_coarse 44 damfi_cmp_coarse 52 damfi_cmp_coarse 60 damfi_cmp_coarse
-                    68 damfi_cmp_coarse -4 damfi_cmp_coarse_p} {
-    set name [damfi::tap_name $tap]
-    lappend lines "xc$name vh $name strobe c${name} c${name}_b vdd 0 $cell"
-}
+lappend lines {*}[damfi::coarse_lines]
 lappend lines {*}[damfi::control_lines {v(vh) v(vin)} [expr {4 * $period}] 0.2n]
 damfi::run_deck th $lines core.txt
 set table [damfi::read_table [file join [damfi::environment SIGNOFF_DIR] core.txt]]

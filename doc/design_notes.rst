@@ -93,10 +93,53 @@ four times the ladder current and its copy (about 30 uW more), so the unit stays
 now and ``folder_settling`` stays pending. In normal operation the held node moves when tracking
 starts, 390 ns before the point that the row measures, where the error is 0.1 LSB.
 
+Wrong decisions from the time step
+----------------------------------
+
+The first whole ramps read samples 16 or more codes off at every corner, and raised OVR where no
+input was out of range (at tt, samples 27, 87 and 125 read 0, 63 and 0 where 13, 43 and 62 are
+right). Each was a coarse or range decision gone the wrong way with 50 mV or more of input. A
+range comparator alone on a slow ramp, strobed 80 times, did the same in 3 decisions, and none
+with a finer time step. trtol had been raised from 1 to 7 to save time, and the time step then
+ran past the regeneration of the latch and settled it either way. With trtol at 1, the value
+that ngspice takes once an XSPICE device is present, the same 80 decisions came out right. Every
+transient of the project now sets it.
+
+Fine transitions at ss_hot
+--------------------------
+
+With trtol at 1 the 128-sample ramp reads at most 1 LSB from the ideal code at tt, ss_cold and
+ff_hot, with no decrease, and 2 LSB at ss_hot. At ss_hot nearly every code in the rising half
+of a fold is one high and nearly every code in the falling half one low, so the rising fine
+transitions come early and the falling ones late by 0.5 to 1 LSB. That is an offset on every ring
+signal with the same sign. The static transfer at ss_hot (``core`` bench) has at most 0.45 LSB
+and the fine comparator alone at ss_hot has no such offset, so the cause lies in the converter's
+dynamics at that corner and has not been found yet. ``ramp_error`` stays pending.
+
+Ladder kick after an over-range input
+-------------------------------------
+
+After an input at 1.8 V, the next sample at 1.00625 V read 33 where 32 is right, in the
+``overrange`` bench at tt. The pairs' common sources fall by 0.45 V and the ladder takes the
+same kick as in the settling case, so the threshold is still 0.5 LSB off when the comparators
+decide 490 ns later. ``overrange_wrong_codes`` stays pending with the ladder.
+
+Fine thresholds at 10 MHz
+-------------------------
+
+The plan strobes the mismatch bench at 10 MHz to save time. Without mismatch, the thresholds
+came out 0.2 to 0.6 LSB late, and rising and falling transitions differed by 0.4 LSB. The reset of
+the fine comparators kicks each ring node by an amount that depends on the last decision, and
+70 ns later the ring has not recovered. Each comparator input is 60 um2 of gate, about 0.5 pF,
+three times what the settling budget assumed, which slows the ring. At 5 MHz with 1/4 LSB steps
+the bench runs for the same time. Without mismatch it then gives 0.24 LSB RMS, against 0.14 LSB
+for the static transitions of the ``core`` bench, so part of the dynamic error remains and the
+figure errs on the high side.
+
 Simulation time
 ---------------
 
-A whole-converter transient ran at 48 ms a time point, 750 points a conversion: 52 minutes for
-the 128-sample ramp. XSPICE devices lower trtol to 1, which tripled the time points without
-changing a code. Setting ``xtrtol`` to 7, the KLU solver and a 5 ns print step cut a 3 us test
-from 119 s to 51 s with the same codes.
+A whole-converter transient ran at 48 ms a time point, 750 points a conversion. The KLU solver
+cut a 3 us test from 119 s to 107 s with the same codes, and a 5 ns print step is used in place
+of 1 ns. Raising trtol to 7 as well cut it to 51 s, but decided latches wrongly (see above), so
+trtol stays at 1. The run time of each bench is in the README.

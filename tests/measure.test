@@ -61,13 +61,6 @@ test ramp-4 {a decrease counts once, an equal pair not at all} -body {
 test ramp-5 {unequal lists fail} -body {
     damfi::ramp_figures {0 1} {0}
 } -returnCodes error -match glob -result {*equal, non-empty*}
-test agreement-1 {share of equal codes and largest difference} -body {
-    damfi::code_agreement {0 1 2 3} {0 1 3 5}
-} -result {match_pct 50.0 max_diff_codes 2}
-test agreement-2 {the order of the lists does not matter} -body {
-    damfi::code_agreement {0 1 3 5} {0 1 2 3}
-} -result {match_pct 50.0 max_diff_codes 2}
-
 # THRESHOLDS
 test thresholds-1 {a rise and a fall at their midpoints} -body {
     damfi::thresholds {0.0 0.125 0.25 0.375 0.5} {0 0 1 1 0}

@@ -78,8 +78,9 @@ proc ::damfi::pwl_steps {name plus minus levels change_times edge} {
     return "$name $plus $minus pwl($points)"
 }
 
-# Control lines that every transient shares. XSPICE devices lower trtol to 1, which triples
-# the time points of a converter run for no change in its codes, so it goes back to 7.
+# Control lines that every transient shares. trtol stays at 1, the value that ngspice takes
+# once an XSPICE device is present: at 7 the time step ran past the regeneration of a latch
+# and settled it the wrong way in 3 of 80 decisions.
 proc ::damfi::spice_settings {} {
-    list "set num_threads=1" "option klu" "set xtrtol=7" "set wr_singlescale" "set wr_vecnames"
+    list "set num_threads=1" "option klu" "option trtol=1" "set wr_singlescale" "set wr_vecnames"
 }

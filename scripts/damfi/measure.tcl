@@ -126,25 +126,6 @@ proc ::damfi::ramp_ideal {count} {
     return $codes
 }
 
-# Largest difference between two code lists and the share of equal codes in percent.
-proc ::damfi::code_agreement {first second} {
-    if {[llength $first] == 0 || [llength $first] != [llength $second]} {
-        error "code_agreement needs equal, non-empty code lists"
-    }
-    set equal 0
-    set worst 0
-    foreach a $first b $second {
-        set difference [expr {abs($a - $b)}]
-        if {$difference == 0} {
-            incr equal
-        }
-        if {$difference > $worst} {
-            set worst $difference
-        }
-    }
-    return [dict create match_pct [expr {100.0 * $equal / [llength $first]}] max_diff_codes $worst]
-}
-
 # THRESHOLDS
 
 # Input levels at which a comparator's decisions change, from a rising staircase.
