@@ -5,13 +5,13 @@ source [file join $here core_bench.tcl]
 
 # At 10 MHz the reset kickback of the comparators was still on the ring at the next strobe and
 # moved every threshold by 0.2 to 0.6 LSB, so the strobe runs at 5 MHz, and the step is 1/4 LSB
-# to hold the run time. The quantization adds 0.07 LSB RMS. The staircase reaches half an LSB
-# past taps 16 and 48, so the transitions on those taps lie inside it.
+# to hold the run time. The quantization adds 0.07 LSB RMS. The staircase reaches 1 LSB past
+# taps 16 and 48, because a transition on those taps can lie more than half an LSB out.
 set period 200e-9
 set warmup 3
 set levels {}
-for {set step 0} {$step <= 132} {incr step} {
-    lappend levels [expr {15.5 + $step / 4.0}]
+for {set step 0} {$step <= 136} {incr step} {
+    lappend levels [expr {15.0 + $step / 4.0}]
 }
 
 set lines [damfi::core_deck "DAMFI fine thresholds" $period]
@@ -37,16 +37,11 @@ for {set k $warmup} {$k < [llength $held]} {incr k} {
     lappend times [expr {($k + 1) * $period + 45e-9}]
 }
 set threshold [expr {[damfi::environment SIGNOFF_VDD] / 2.0}]
-set errors {}
+set per_comparator {}
 foreach fine $fines {
     set decisions [damfi::codes_at $table [list $fine] $times $threshold]
-    foreach error [damfi::tap_errors [damfi::thresholds $levels $decisions]] {
-        lappend errors $error
-    }
+    lappend per_comparator [damfi::thresholds $levels $decisions]
 }
-# each comparator crosses once every 8 LSB, so taps 16 to 48 hold 33 transitions
-if {[llength $errors] != 33} {
-    error "found [llength $errors] fine transitions between taps 15.5 and 48.5, expected 33"
-}
+set errors [damfi::transition_errors $per_comparator 16 48]
 damfi::print_figures [dict create fine_rms_lsb [format %.4f [damfi::rms $errors]] \
                           fine_max_lsb [format %.4f [damfi::worst $errors]]]

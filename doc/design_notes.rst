@@ -93,6 +93,74 @@ four times the ladder current and its copy (about 30 uW more), so the unit stays
 now and ``folder_settling`` stays pending. In normal operation the held node moves when tracking
 starts, 390 ns before the point that the row measures, where the error is 0.1 LSB.
 
+Comparators
+-----------
+
+These failures were met on the comparator benches (``cmp_fine``, ``cmp_coarse``), run at tt
+and, where named, at ss_cold and ff_hot.
+
+- Cascodes with their gates on VDD over the fine input pair, meant to cut kickback, left the pair
+  drains floating during reset. At the strobe the channel charge pushed them to 2.5 V, which
+  delayed the decision to 25 ns and let cascode mismatch into the offset (1.6 mV). The cascodes
+  were removed, and the kickback fell from 1.1 to 0.5 mV.
+- The NAND latch loaded the regenerating nodes by an amount that depends on its state, so the
+  previous decision acted as 0.3 to 0.45 mV of offset. Inverters now sit between those nodes and
+  the latch in all three comparators.
+- Three ways of cutting the tail once a side had fallen gave 1.3 to 5 mV of systematic offset or
+  3 mV of sigma, and saved only 10 to 15 % of the energy. They were dropped.
+- A strong tail left the fine pair in strong inversion with little gain over the latch, and the
+  offset sigma was 1.8 mV. A weak tail (W 0.42 um, L 0.5 um) with long reset devices and buffer
+  inputs gave 0.74 mV over 20 seeds of a stand-alone run of the comparator bench. ``signoff sim``
+  with its own 20 seeds gives 1.01 mV, and ``fine_comparator_offset`` stays pending.
+- The fine comparator takes 1.6 pJ a decision against 0.5 pJ, and kicks its neighbour by 0.7 mV
+  against 0.45 mV, because the 60 um2 pair forms and removes its channel charge on every
+  decision. Both rows stay pending; the converter still meets its power row.
+- With a wide tail and unequal source impedances, the coarse comparator's uneven kickback gave
+  30 mV of offset at 1.4 V. A narrow tail brought it to about 2 mV. A bare tap took 40 to 180 mV
+  of kickback, so each coarse and range tap carries 1 pF.
+- A binary search for the offset started from the operating point gave thresholds a few mV off
+  from clocked operation, so each step decides twice. In 9 of 20 samples a decision of the other
+  sign just before still moves the coarse threshold by 2 to 6 mV. The cause is open and listed.
+- The track delay of the clock generator rose by 66 % from tt to ss_cold, because resistor,
+  capacitor and gate delays all rise together. The delay resistors were recentred (375 kOhm for
+  the strobe, 175 kOhm for the track delay), which holds both within 30 % over the corners.
+
+Bias and extension current
+--------------------------
+
+These were met on the ``startup`` bench at the four corners.
+
+- A weak-inversion pfet_01v8_lvt copy with 0.12 V across it carried 10 % less than its diode at
+  ss_hot. The reference diode's drain is now held at the output voltage by a cascode biased from
+  a matched level tap on the output.
+- The sky130 NMOS current in weak inversion rises 12 to 25 % between 0.3 and 1.2 V of drain, even
+  at L 8 um, which made a 25 % mirror error. Every sink is now cascoded from a cascode-over-diode
+  stack at the sense density.
+- The two followers that hold the replica string's ends differed by 10 to 20 mV (-4 to -12 %),
+  because their drain voltages differed. The top follower's drain now runs through that stack,
+  with L 8 um followers.
+- At the slow corners the extension source stopped in a state carrying about 0.3 uA, because the
+  partial replica current cleared the start-up kick. The kick is now cleared by the top
+  follower's current, which flows only in the live state.
+- pfet_01v8 at W 0.42 um and L 20 um aborts the ss runs (the ss model gives it a negative pclm),
+  so the weak pull-up uses W 0.5 um.
+- On the 100 us VDD ramp at ss_hot the extension current took 17 us to settle, because its
+  reference gate line was dragged to 0 V while VDD was below VREFP. Smaller mirror units and a
+  small clamp that lifts the gate during start-up brought the 100 us ramp within 2.4 us. The
+  clamp's well, first on the level tap, was forward biased at ff_hot (+18 %) and now sits on VDD.
+- Over 8 mismatch seeds at tt (operating point only) the extension current spread from -5 % to
+  +13 %. The mirror units need about four times their area; this is listed as open.
+
+Encoder
+-------
+
+- The reset test first read all seven outputs unknown: the reset input started at 0 by its
+  declaration, which Icarus does not take as a falling edge. The test now starts reset unknown
+  and drives it low at 1 ns, as at power-up.
+- A first rule for bubbles took any bit whose two neighbours agreed as a bubble. Flipping t_m also
+  flips ~t_m, which can isolate a neighbour next to a thermometer edge, so the code really moves.
+  Bubbles are now only taken where the two entries on each side agree.
+
 Wrong decisions from the time step
 ----------------------------------
 

@@ -100,5 +100,5 @@ it now.
        because nothing passes an extracted netlist to the benches.
      - The rows on the extracted core stay pending until the core is drawn and its extracted
        netlist replaces the schematic in those benches.
-     - ``signoff/pending`` rows for ``ramp_error``, ``ramp_decreases``, ``fine_threshold_sigma``
-       and ``folder_settling``.
+     - The ``extracted_core`` row of ``signoff/pending``, which stays until the extracted core
+       replaces the schematic in the ``ramp``, ``mismatch`` and ``settle`` benches.

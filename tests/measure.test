@@ -71,6 +71,30 @@ test thresholds-2 {a falling staircase fails} -body {
 test thresholds-3 {a decision that is not a bit fails} -body {
     damfi::thresholds {0.0 0.25} {0 x}
 } -returnCodes error -match glob -result {decision 'x'*}
+test transitions-1 {each tap takes its own comparator's nearest threshold} -body {
+    set per [lrepeat 8 {}]
+    # comparator 0 owns taps 1, 9 and 17; comparator 1 owns 2, 10 and 18
+    lset per 0 {{0.8 1} {9.3 -1} {16.6 1}}
+    lset per 1 {{2.1 1} {10.0 -1} {17.9 1}}
+    lmap error [concat [damfi::transition_errors $per 9 10] [damfi::transition_errors $per 17 18]] {
+        format %.1f $error
+    }
+} -result {0.3 0.0 -0.4 -0.1}
+test transitions-2 {a missing transition fails} -body {
+    set per [lrepeat 8 {}]
+    lset per 0 {{14.9 1}}
+    lset per 1 {{18.0 1}}
+    damfi::transition_errors $per 17 17
+} -returnCodes error -result {comparator 0 has no transition within 1.5 LSB of tap 17}
+test transitions-3 {another comparator's threshold does not count} -body {
+    set per [lrepeat 8 {}]
+    lset per 0 {{9.0 1}}
+    lset per 7 {{16.0 -1}}
+    damfi::transition_errors $per 17 17
+} -returnCodes error -match glob -result {comparator 0 has no transition*}
+test transition-comparators {eight lists are needed} -body {
+    damfi::transition_errors {{} {}} 16 48
+} -returnCodes error -result {transition_errors needs the thresholds of 8 comparators}
 test tap-errors-1 {signed distance to the nearest tap} -body {
     damfi::tap_errors {{16.25 1} {16.75 -1}}
 } -result {0.25 -0.25}

@@ -155,6 +155,32 @@ proc ::damfi::thresholds {levels decisions} {
     return $found
 }
 
+# Errors, in LSB, of the fine transitions on taps first to last. Transition k belongs to comparator
+# (k - 1) mod 8, and is its threshold nearest to tap k; each entry of per_comparator lists one
+# comparator's thresholds as {level other} pairs. A transition more than 1.5 LSB from its tap
+# counts as missing, which fails.
+proc ::damfi::transition_errors {per_comparator first last} {
+    if {[llength $per_comparator] != 8} {
+        error "transition_errors needs the thresholds of 8 comparators"
+    }
+    set errors {}
+    for {set tap $first} {$tap <= $last} {incr tap} {
+        set comparator [expr {($tap - 1) % 8}]
+        set nearest {}
+        foreach item [lindex $per_comparator $comparator] {
+            set level [lindex $item 0]
+            if {$nearest eq "" || abs($level - $tap) < abs($nearest - $tap)} {
+                set nearest $level
+            }
+        }
+        if {$nearest eq "" || abs($nearest - $tap) > 1.5} {
+            error "comparator $comparator has no transition within 1.5 LSB of tap $tap"
+        }
+        lappend errors [expr {$nearest - $tap}]
+    }
+    return $errors
+}
+
 # Error of each threshold, in LSB, against the nearest whole tap.
 proc ::damfi::tap_errors {thresholds} {
     lmap item $thresholds {
