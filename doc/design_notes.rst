@@ -200,9 +200,16 @@ came out 0.2 to 0.6 LSB late, and rising and falling transitions differed by 0.4
 the fine comparators kicks each ring node by an amount that depends on the last decision, and
 70 ns later the ring has not recovered. Each comparator input is 60 um2 of gate, about 0.5 pF,
 three times what the settling budget assumed, which slows the ring. At 5 MHz with 1/4 LSB steps
-the bench runs for the same time. Without mismatch it then gives 0.24 LSB RMS, against 0.14 LSB
+the bench runs for the same time. Without mismatch it then gave 0.24 LSB RMS, against 0.14 LSB
 for the static transitions of the ``core`` bench, so part of the dynamic error remains and the
 figure errs on the high side.
+
+That first measurement took each transition against its nearest whole tap, which folds an error
+beyond half an LSB back into the range with the wrong sign, and it missed a transition that lay
+outside the staircase: 2 of the 20 samples of the first full run failed for that. Each transition
+is now the threshold of its own comparator nearest to its tap, and the staircase runs 1 LSB past
+both ends. The 20-sample mean rose from about 0.26 to 0.32 LSB (run ci-8ac9256), under the
+0.35 LSB of ``fine_threshold_sigma`` on the schematic.
 
 Simulation time
 ---------------
