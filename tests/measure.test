@@ -95,9 +95,6 @@ test transitions-3 {another comparator's threshold does not count} -body {
 test transition-comparators {eight lists are needed} -body {
     damfi::transition_errors {{} {}} 16 48
 } -returnCodes error -result {transition_errors needs the thresholds of 8 comparators}
-test tap-errors-1 {signed distance to the nearest tap} -body {
-    damfi::tap_errors {{16.25 1} {16.75 -1}}
-} -result {0.25 -0.25}
 test rms-1 {known rms} -body {
     damfi::rms {3 -4 0 0}
 } -result 2.5
@@ -118,18 +115,14 @@ test settle-2 {the sign of the slope does not matter} -body {
 test settle-3 {zero slope fails} -body {
     damfi::settle_error_lsb 1 1 0
 } -returnCodes error -match glob -result {*non-zero slope}
-test slope-1 {a rising and a falling crossing with their signs} -body {
-    lmap slope [damfi::crossing_slopes {0 1 2 3 4 5} {-0.008 -0.003 0.002 0.007 0.001 -0.009}] {
-        format %.4f $slope
+test slope-1 {a rising and a falling crossing keep their signs} -body {
+    lmap item [damfi::crossing_levels {0 1 2 3 4 5} {-0.008 -0.003 0.002 0.007 0.001 -0.009}] {
+        format %.4f [lindex $item 1]
     }
 } -result {0.0050 -0.0100}
-test slope-2 {a falling crossing first keeps the order} -body {
-    damfi::crossing_slopes {0 1 2 3} {0.008 0.003 -0.002 0.005}
-} -result {-0.005 0.007}
-test slope-3 {no crossing fails} -body {
-    damfi::crossing_slopes {0 1} {0.1 0.2}
+test slope-2 {no crossing fails} -body {
+    damfi::crossing_levels {0 1} {0.1 0.2}
 } -returnCodes error -result {the signal does not cross zero}
-
 test crossings-1 {levels interpolated inside each step} -body {
     lmap item [damfi::crossing_levels {0 1 2 3 4 5} {-0.008 -0.003 0.002 0.007 0.001 -0.009}] {
         format %.2f [lindex $item 0]

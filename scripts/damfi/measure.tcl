@@ -181,14 +181,6 @@ proc ::damfi::transition_errors {per_comparator first last} {
     return $errors
 }
 
-# Error of each threshold, in LSB, against the nearest whole tap.
-proc ::damfi::tap_errors {thresholds} {
-    lmap item $thresholds {
-        set level [lindex $item 0]
-        expr {$level - round($level)}
-    }
-}
-
 proc ::damfi::rms {values} {
     if {[llength $values] == 0} {
         error "rms of an empty list"
@@ -246,10 +238,6 @@ proc ::damfi::crossing_levels {levels values} {
         error "the signal does not cross zero"
     }
     return $found
-}
-
-proc ::damfi::crossing_slopes {levels values} {
-    lmap item [crossing_levels $levels $values] {lindex $item 1}
 }
 
 # POWER
