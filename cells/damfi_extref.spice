@@ -110,14 +110,14 @@ xbot3 sense vss bottom bottom sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.1
 
 * REPLICA CURRENT SENSE
 * The sinks are cascoded from the cascode bias below, because their drains sit near 1 V while the diode sits near 0.35 V.
-xsense0 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; eight units, diode
-xsense1 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xsense2 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xsense3 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xsense4 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xsense5 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xsense6 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xsense7 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xsense0 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; eight units, diode
+xsense1 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsense2 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsense3 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsense4 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsense5 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsense6 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsense7 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * CASCODE BIAS
 * The top follower current runs through a cascode unit over a diode unit, both at the sense density,
@@ -126,63 +126,85 @@ xcbias0 cascbias cascbias cbfoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=1
 xcbias1 cascbias cascbias cbfoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xcbias2 cascbias cascbias cbfoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xcbias3 cascbias cascbias cbfoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xcbfoot0 cbfoot cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; diode unit
-xcbfoot1 cbfoot cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xcbfoot2 cbfoot cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xcbfoot3 cbfoot cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xcbfoot0 cbfoot cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; diode unit
+xcbfoot1 cbfoot cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xcbfoot2 cbfoot cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xcbfoot3 cbfoot cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * MIRROR SINKS
-xsrefcas0 refgate cascbias reffoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; reference branch, a quarter of the replica current
+* The nfet units have twice and the pfet units four times the area of the first design, and the
+* reference branch carries the whole replica current into four pfet units. Together they cut the
+* mirror's share of the extension error by about two.
+* Larger units slow the loop, and the start-up at ss_hot sets how far this can go.
+xsrefcas0 refgate cascbias reffoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; reference branch, the whole replica current
 xsrefcas1 refgate cascbias reffoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xsref0 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xsref1 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xsrefcas2 refgate cascbias reffoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xsrefcas3 refgate cascbias reffoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xsrefcas4 refgate cascbias reffoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xsrefcas5 refgate cascbias reffoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xsrefcas6 refgate cascbias reffoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xsrefcas7 refgate cascbias reffoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
+xsref0 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsref1 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsref2 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsref3 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsref4 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsref5 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsref6 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsref7 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xsfeedcas0 feedgate cascbias feedfoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; top feed branch
 xsfeedcas1 feedgate cascbias feedfoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xsfeed0 feedfoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xsfeed1 feedfoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xsfeed0 feedfoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsfeed1 feedfoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xslvlcas0 lvlgate cascbias lvlfoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; level tap on the output
 xslvlcas1 lvlgate cascbias lvlfoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xslvl0 lvlfoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xslvl1 lvlfoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xslvl0 lvlfoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xslvl1 lvlfoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * TOP FEED
-xfeeddiode feedgate feedgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; one unit
-xfeed0 top feedgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; six units, replica plus top follower current
-xfeed1 top feedgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xfeed2 top feedgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xfeed3 top feedgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xfeed4 top feedgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xfeed5 top feedgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xfeeddiode feedgate feedgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; four units
+xfeed0 top feedgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; six units, replica plus top follower current
+xfeed1 top feedgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfeed2 top feedgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfeed3 top feedgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfeed4 top feedgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfeed5 top feedgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * DRAIN-MATCHED REFERENCE
 * The cascode holds the reference drain at the output voltage, because the output unit has only 0.12 V at 1.62 V
 * and a copy with unequal drain voltage would be several percent short there.
-xref refdrain refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; one unit
-xrefcas refgate lvlgate refdrain refdrain sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matched to xlvl
+xref refdrain refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; one unit
+xref1 refdrain refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref2 refdrain refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xref3 refdrain refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrefcas refgate lvlgate refdrain refdrain sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four units at the density of xlvl
+xrefcas1 refgate lvlgate refdrain refdrain sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefcas2 refgate lvlgate refdrain refdrain sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefcas3 refgate lvlgate refdrain refdrain sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlvl lvlgate lvlgate iout iout sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; output voltage less one drop
 * While VDD is below the output, the sink drags the reference gate low. The clamp lifts it from the
 * level tap as soon as the output rises, and is reverse biased in normal operation.
 xclamp refgate refgate lvlgate vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; off once the reference runs
 
 * OUTPUT
-xout0 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6 ; nine units, ladder current plus level tap
-xout1 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xout2 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xout3 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xout4 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xout5 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xout6 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xout7 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
-xout8 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xout0 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; nine units, ladder current plus level tap
+xout1 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xout2 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xout3 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xout4 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xout5 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xout6 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xout7 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xout8 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * START-UP
 xkickload0 kick vss kick1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak pull-up, four in series
 xkickload1 kick1 vss kick2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xkickload2 kick2 vss kick3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xkickload3 kick3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xkicksense0 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6 ; top follower current clears the kick
-xkicksense1 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xkicksense2 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xkicksense3 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xkicksense0 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; top follower current clears the kick
+xkicksense1 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xkicksense2 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xkicksense3 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xkick feedgate kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; turns the top feed on
 .ends damfi_extref
