@@ -4,7 +4,7 @@ export TMPDIR := /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all encoder ramp test tcltest signoff clean
+.PHONY: all encoder ramp test tcltest signoff crossed clean
 
 all: encoder
 
@@ -22,6 +22,20 @@ build/encoder/damfi_encoder.vvp: rtl/damfi_encoder.sv
 ramp: all
 	signoff sim signoff/damfi.toml ramp --corner tt
 	cat build/signoff/damfi.sim.ramp/spec/ramp/tt/ramp_codes.txt
+
+# CROSSED CORNERS
+# Each block's shortest bench at the corners that the locked set leaves out; one corner at a time.
+CROSSED_BENCHES := ladder extref startup clkgen cmp_fine cmp_coarse core th
+CROSSED_CORNERS := ss_fast_supply_cold ff_slow_supply_hot ff_cold sf_cold sf_hot fs_cold fs_hot \
+	ss_low_passives ff_high_passives
+
+crossed: all
+	mkdir -p build/crossed
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+		signoff sim signoff/crossed/damfi_crossed.toml $$bench --corner $$corner \
+			> build/crossed/$$bench.$$corner.log 2>&1; \
+		grep -h "^$$bench $$corner\|^row " build/crossed/$$bench.$$corner.log; \
+	done; done
 
 # TESTS
 tcltest:
