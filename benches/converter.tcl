@@ -19,7 +19,8 @@ proc ::damfi::read_time {n} {
     expr {[hold_time [expr {$n + $warmup + 1}]] + 150e-9}
 }
 
-proc ::damfi::converter_deck {title levels encoder saves} {
+# lead holds the warm-up levels held before the first measured one, one a sample of warmup.
+proc ::damfi::converter_deck {title levels encoder saves {lead {}} {table converter.txt}} {
     variable period
     variable warmup
     variable vrefn
@@ -38,7 +39,13 @@ proc ::damfi::converter_deck {title levels encoder saves} {
     lappend lines "rrst rstsrc rst_n 1k"
 
     lappend lines "" "* INPUT, CHANGED 20 NS INTO EACH HOLD PHASE"
-    set held [concat [lrepeat $warmup [lindex $levels 0]] $levels]
+    if {[llength $lead] == 0} {
+        set lead [lrepeat $warmup [lindex $levels 0]]
+    }
+    if {[llength $lead] != $warmup} {
+        error "converter deck needs $warmup warm-up levels, got [llength $lead]"
+    }
+    set held [concat $lead $levels]
     set changes {}
     for {set k 0} {$k < [llength $held]} {incr k} {
         lappend changes [expr {[hold_time [expr {$k - 1}]] + 20e-9}]
@@ -57,7 +64,7 @@ proc ::damfi::converter_deck {title levels encoder saves} {
     lappend lines "" ".control" {*}[spice_settings]
     lappend lines "save [join $saves]"
     lappend lines "tran 5n [format %.4e $stop]"
-    lappend lines "wrdata converter.txt [join $saves]"
+    lappend lines "wrdata $table [join $saves]"
     lappend lines ".endc" ".end"
     return $lines
 }
@@ -76,4 +83,44 @@ proc ::damfi::converter_run {title levels {encoder cells/damfi_encoder_cosim.spi
     set threshold [expr {[environment SIGNOFF_VDD] / 2.0}]
     return [dict create codes [codes_at $table $bits $times $threshold] \
                 ovr [codes_at $table {v(ovr)} $times $threshold] table $table]
+}
+
+# The same on consecutive segments of the levels, simulated side by side. Each segment starts from
+# its own operating point and holds the warmup levels before it as warm-up, which serves where the
+# input moves little from one sample to the next.
+proc ::damfi::converter_segments {title levels segments {encoder cells/damfi_encoder_cosim.spice}} {
+    variable warmup
+    set bits {v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)}
+    set saves [concat $bits v(ovr)]
+    set count [llength $levels]
+    set size [expr {($count + $segments - 1) / $segments}]
+    set jobs {}
+    set parts {}
+    for {set first 0} {$first < $count} {incr first $size} {
+        set last [expr {min($first + $size, $count) - 1}]
+        set part [lrange $levels $first $last]
+        if {$first < $warmup} {
+            set lead {}
+        } else {
+            set lead [lrange $levels [expr {$first - $warmup}] [expr {$first - 1}]]
+        }
+        set name converter[llength $parts]
+        lappend jobs [list $name [converter_deck "DAMFI $title, samples $first to $last" $part $encoder $saves $lead $name.txt] $name.txt]
+        lappend parts $part
+    }
+    run_decks $jobs
+
+    set threshold [expr {[environment SIGNOFF_VDD] / 2.0}]
+    set codes {}
+    set ovr {}
+    foreach part $parts job $jobs {
+        set table [read_table [file join [environment SIGNOFF_DIR] [lindex $job 2]]]
+        set times {}
+        for {set n 0} {$n < [llength $part]} {incr n} {
+            lappend times [read_time $n]
+        }
+        lappend codes {*}[codes_at $table $bits $times $threshold]
+        lappend ovr {*}[codes_at $table {v(ovr)} $times $threshold]
+    }
+    return [dict create codes $codes ovr $ovr]
 }

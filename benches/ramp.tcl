@@ -9,7 +9,9 @@ for {set n 0} {$n < $samples} {incr n} {
     lappend levels [expr {$damfi::vrefn + ($n + 0.5) * $damfi::lsb / 2.0}]
 }
 
-set run [damfi::converter_run ramp $levels]
+# four segments of 32 samples side by side; the ramp moves half an LSB a sample, so two warm-up
+# samples put each segment in the state that the whole ramp would have there
+set run [damfi::converter_segments ramp $levels 4]
 set codes [dict get $run codes]
 set figures [damfi::ramp_figures $codes [damfi::ramp_ideal $samples]]
 

@@ -34,39 +34,64 @@ proc ::damfi::deck_head {title levels} {
     return $lines
 }
 
-# Run one deck in the run folder; ngspice's own errors, an aborted analysis or a missing table fail the run.
-proc ::damfi::run_deck {name lines {tables {}}} {
+# Run decks side by side in the run folder, each as {name lines tables}; ngspice's own errors,
+# an aborted analysis or a missing table fail the run.
+proc ::damfi::run_decks {jobs} {
     set folder [environment SIGNOFF_DIR]
-    set deck [file join $folder $name.sp]
-    set handle [open $deck w]
-    puts $handle [join $lines "\n"]
-    close $handle
-    set log [file join $folder $name.log]
-    foreach table $tables {
-        file delete -force [file join $folder $table]
-    }
-    # ngspice writes its tables into the folder it runs in
     set root [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $deck >& $log} message]
-    cd $root
-    if {$failed} {
-        error "ngspice failed on $deck: $message (see $log)"
+    set runs {}
+    foreach job $jobs {
+        lassign $job name lines tables
+        set deck [file join $folder $name.sp]
+        set handle [open $deck w]
+        puts $handle [join $lines "\n"]
+        close $handle
+        foreach table $tables {
+            file delete -force [file join $folder $table]
+        }
+        # ngspice writes its tables into the folder it runs in
+        set log [file join $folder $name.log]
+        cd $folder
+        set failed [catch {open "|ngspice -b $deck >& $log" w} pipe]
+        cd $root
+        if {$failed} {
+            error "ngspice did not start on $deck: $pipe"
+        }
+        lappend runs [list $deck $log $tables $pipe]
     }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)singular matrix}} {
-        if {[regexp -line $pattern $text line]} {
-            error "ngspice reported '$line' in $log"
+
+    set problems {}
+    set texts {}
+    foreach run $runs {
+        lassign $run deck log tables pipe
+        if {[catch {close $pipe} message]} {
+            lappend problems "ngspice failed on $deck: $message (see $log)"
+            lappend texts {}
+            continue
+        }
+        set handle [open $log r]
+        set text [read $handle]
+        close $handle
+        lappend texts $text
+        foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)singular matrix}} {
+            if {[regexp -line $pattern $text line]} {
+                lappend problems "ngspice reported '$line' in $log"
+            }
+        }
+        foreach table $tables {
+            if {![file exists [file join $folder $table]]} {
+                lappend problems "ngspice wrote no $table (see $log)"
+            }
         }
     }
-    foreach table $tables {
-        if {![file exists [file join $folder $table]]} {
-            error "ngspice wrote no $table (see $log)"
-        }
+    if {[llength $problems] > 0} {
+        error [join $problems "\n"]
     }
-    return $text
+    return $texts
+}
+
+proc ::damfi::run_deck {name lines {tables {}}} {
+    lindex [run_decks [list [list $name $lines $tables]]] 0
 }
 
 # A piecewise-linear source of held levels, each changing at its time with a finite edge.
