@@ -73,7 +73,9 @@ proc ::damfi::run_decks {jobs} {
         set text [read $handle]
         close $handle
         lappend texts $text
-        foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)singular matrix}} {
+        # a co-simulation whose RTL image is missing only warns and leaves every output at 0
+        foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)singular matrix}
+                         {(?i)unable to open input file} {(?i)mismatched XSPICE/co-simulator}} {
             if {[regexp -line $pattern $text line]} {
                 lappend problems "ngspice reported '$line' in $log"
             }
