@@ -4,9 +4,12 @@ export TMPDIR := /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all encoder ramp test tcltest signoff clean
+.PHONY: all encoder layout ramp test tcltest signoff clean
 
-all: encoder
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+all: encoder layout
 
 # ENCODER
 encoder: build/encoder/damfi_encoder_hd.spice build/encoder/damfi_encoder.vvp
@@ -17,6 +20,19 @@ build/encoder/damfi_encoder_hd.v build/encoder/damfi_encoder_hd.spice: rtl/damfi
 build/encoder/damfi_encoder.vvp: rtl/damfi_encoder.sv
 	mkdir -p build/encoder
 	iverilog -g2012 -o $@ rtl/damfi_encoder.sv
+
+# CORE LAYOUT
+# Magic exits 0 after an error in a batch script, so the GDS is removed first and checked after
+layout: build/layout/damfi_core.gds doc/damfi_core_layout.png
+
+build/layout/damfi_core.gds: layout/damfi_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/damfi_core.tcl </dev/null >build/layout/magic.log 2>&1
+	test -s $@
+
+doc/damfi_core_layout.png: build/layout/damfi_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/damfi_core.gds $@
 
 # WHOLE CONVERTER AT TYPICAL
 ramp: all

@@ -11,25 +11,4 @@ xf3 vh n6 n14 vtail vdd vss tm9 tm1 t7 t15 t23 t31 t39 t47 t55 t63 t71 damfi_fol
 * RING
 xring n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 vss damfi_interp
 
-* WIRE ESTIMATES
-* vh and the tail line run the length of the four folders, about 600 um of metal 2 each
-cwvh vh vss 90f
-cwtail vtail vss 90f
-cwn0 n0 vss 12f
-cwn1 n1 vss 12f
-cwn2 n2 vss 12f
-cwn3 n3 vss 12f
-cwn4 n4 vss 12f
-cwn5 n5 vss 12f
-cwn6 n6 vss 12f
-cwn7 n7 vss 12f
-cwn8 n8 vss 12f
-cwn9 n9 vss 12f
-cwn10 n10 vss 12f
-cwn11 n11 vss 12f
-cwn12 n12 vss 12f
-cwn13 n13 vss 12f
-cwn14 n14 vss 12f
-cwn15 n15 vss 12f
-
 .ends damfi_core
