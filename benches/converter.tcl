@@ -24,7 +24,7 @@ proc ::damfi::converter_deck {title levels encoder saves} {
     variable warmup
     variable vrefn
     variable vrefp
-    set lines [deck_head $title [concat cells/damfi_core.spice $encoder cells/damfi.spice]]
+    set lines [deck_head $title [concat $encoder cells/damfi.spice]]
     lappend lines "" "* SUPPLIES AND REFERENCES"
     lappend lines "vdd vdd 0 {vdd}"
     lappend lines "vrefp refp 0 $vrefp" "rrefp refp vrefp 100"

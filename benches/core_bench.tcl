@@ -22,7 +22,7 @@ proc ::damfi::ladder_taps {} {
 proc ::damfi::core_deck {title period {strobed 1}} {
     variable vrefn
     variable vrefp
-    set lines [deck_head $title {cells/damfi_core.spice}]
+    set lines [deck_head $title {}]
     lappend lines "" "* SUPPLIES AND REFERENCES"
     lappend lines "vdd vdd 0 {vdd}"
     lappend lines "vrefp refp 0 $vrefp" "rrefp refp vrefp 100"
