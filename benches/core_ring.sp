@@ -4,55 +4,56 @@
 vsupply vdd 0 {vdd}
 
 * TAPS
-* odd taps 25 mV apart from 0.4125 V to 1.4875 V; the end sources see the string through 100 Ohm
+* odd taps 25 mV apart from 0.4125 V to 1.4875 V. The string is far stiffer than the ladder, about 200 Ohm
+* a segment, so that the kick of the pairs on the taps dies in a few ns and the decay is the ring's own.
 vbottom bottom 0 0.4
 vtop top 0 1.5
 rbottom bottom sb 100
-xsb sb tm15 0 sky130_fd_pr__res_high_po w=1 l=5
-xs0 tm15 tm13 0 sky130_fd_pr__res_high_po w=1 l=10
-xs1 tm13 tm11 0 sky130_fd_pr__res_high_po w=1 l=10
-xs2 tm11 tm9 0 sky130_fd_pr__res_high_po w=1 l=10
-xs3 tm9 tm7 0 sky130_fd_pr__res_high_po w=1 l=10
-xs4 tm7 tm5 0 sky130_fd_pr__res_high_po w=1 l=10
-xs5 tm5 tm3 0 sky130_fd_pr__res_high_po w=1 l=10
-xs6 tm3 tm1 0 sky130_fd_pr__res_high_po w=1 l=10
-xs7 tm1 t1 0 sky130_fd_pr__res_high_po w=1 l=10
-xs8 t1 t3 0 sky130_fd_pr__res_high_po w=1 l=10
-xs9 t3 t5 0 sky130_fd_pr__res_high_po w=1 l=10
-xs10 t5 t7 0 sky130_fd_pr__res_high_po w=1 l=10
-xs11 t7 t9 0 sky130_fd_pr__res_high_po w=1 l=10
-xs12 t9 t11 0 sky130_fd_pr__res_high_po w=1 l=10
-xs13 t11 t13 0 sky130_fd_pr__res_high_po w=1 l=10
-xs14 t13 t15 0 sky130_fd_pr__res_high_po w=1 l=10
-xs15 t15 t17 0 sky130_fd_pr__res_high_po w=1 l=10
-xs16 t17 t19 0 sky130_fd_pr__res_high_po w=1 l=10
-xs17 t19 t21 0 sky130_fd_pr__res_high_po w=1 l=10
-xs18 t21 t23 0 sky130_fd_pr__res_high_po w=1 l=10
-xs19 t23 t25 0 sky130_fd_pr__res_high_po w=1 l=10
-xs20 t25 t27 0 sky130_fd_pr__res_high_po w=1 l=10
-xs21 t27 t29 0 sky130_fd_pr__res_high_po w=1 l=10
-xs22 t29 t31 0 sky130_fd_pr__res_high_po w=1 l=10
-xs23 t31 t33 0 sky130_fd_pr__res_high_po w=1 l=10
-xs24 t33 t35 0 sky130_fd_pr__res_high_po w=1 l=10
-xs25 t35 t37 0 sky130_fd_pr__res_high_po w=1 l=10
-xs26 t37 t39 0 sky130_fd_pr__res_high_po w=1 l=10
-xs27 t39 t41 0 sky130_fd_pr__res_high_po w=1 l=10
-xs28 t41 t43 0 sky130_fd_pr__res_high_po w=1 l=10
-xs29 t43 t45 0 sky130_fd_pr__res_high_po w=1 l=10
-xs30 t45 t47 0 sky130_fd_pr__res_high_po w=1 l=10
-xs31 t47 t49 0 sky130_fd_pr__res_high_po w=1 l=10
-xs32 t49 t51 0 sky130_fd_pr__res_high_po w=1 l=10
-xs33 t51 t53 0 sky130_fd_pr__res_high_po w=1 l=10
-xs34 t53 t55 0 sky130_fd_pr__res_high_po w=1 l=10
-xs35 t55 t57 0 sky130_fd_pr__res_high_po w=1 l=10
-xs36 t57 t59 0 sky130_fd_pr__res_high_po w=1 l=10
-xs37 t59 t61 0 sky130_fd_pr__res_high_po w=1 l=10
-xs38 t61 t63 0 sky130_fd_pr__res_high_po w=1 l=10
-xs39 t63 t65 0 sky130_fd_pr__res_high_po w=1 l=10
-xs40 t65 t67 0 sky130_fd_pr__res_high_po w=1 l=10
-xs41 t67 t69 0 sky130_fd_pr__res_high_po w=1 l=10
-xs42 t69 t71 0 sky130_fd_pr__res_high_po w=1 l=10
-xst t71 st 0 sky130_fd_pr__res_high_po w=1 l=5
+xsb sb tm15 0 sky130_fd_pr__res_high_po_5p73 l=1
+xs0 tm15 tm13 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs1 tm13 tm11 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs2 tm11 tm9 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs3 tm9 tm7 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs4 tm7 tm5 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs5 tm5 tm3 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs6 tm3 tm1 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs7 tm1 t1 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs8 t1 t3 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs9 t3 t5 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs10 t5 t7 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs11 t7 t9 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs12 t9 t11 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs13 t11 t13 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs14 t13 t15 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs15 t15 t17 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs16 t17 t19 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs17 t19 t21 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs18 t21 t23 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs19 t23 t25 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs20 t25 t27 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs21 t27 t29 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs22 t29 t31 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs23 t31 t33 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs24 t33 t35 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs25 t35 t37 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs26 t37 t39 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs27 t39 t41 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs28 t41 t43 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs29 t43 t45 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs30 t45 t47 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs31 t47 t49 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs32 t49 t51 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs33 t51 t53 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs34 t53 t55 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs35 t55 t57 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs36 t57 t59 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs37 t59 t61 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs38 t61 t63 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs39 t63 t65 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs40 t65 t67 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs41 t67 t69 0 sky130_fd_pr__res_high_po_5p73 l=2
+xs42 t69 t71 0 sky130_fd_pr__res_high_po_5p73 l=2
+xst t71 st 0 sky130_fd_pr__res_high_po_5p73 l=1
 rtop st top 100
 
 * TAIL GATE
