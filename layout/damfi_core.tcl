@@ -76,16 +76,16 @@ set sbar_y 20.5
 set vh_y 21.3
 set ref_y 22.4
 set outp_y 42.25
-set outn_y 43.35
-set vdd_y 44.45
-set rp2_y 45.55
-set rn2_y 46.65
-set load_y 83.75
-set rn13_y 120.85
-set rp13_y 121.95
+set outn_y 44.25
+set vdd_y 45.55
+set rp2_y 46.65
+set rn2_y 47.75
+set load_y 84.85
+set rn13_y 121.95
+set rp13_y 123.05
 set load_pitch 3.0
 set load_x0 56.5
-set out_x {11.5 12.7}            ;# outp and outn risers to metal 3
+set out_x {11.5 20.5}            ;# outp and outn risers to metal 3
 
 proc column_x {i} {
     global first_column column_pitch
@@ -268,18 +268,19 @@ set ring_x [expr {4 * $folder_width + 6.0}]
 set ring_y 28.5
 getcell damfi_core_ring child 0 0 parent ${ring_x}um ${ring_y}um
 
-# folder outputs over metal 4 to the ring: outp of folder f to n(2f), outn to n(2f+8)
+# folder outputs over metal 4 to the ring: outp of folder f to n(2f), outn to n(2f+8).
+# The outp lines come first and the tracks are 3 um apart, because the coupling between
+# n(m) and n(m+8) counts twice in their difference.
 set taps {
     {tm15 tm7 t1 t9 t17 t25 t33 t41 t49 t57 t65}
     {tm13 tm5 t3 t11 t19 t27 t35 t43 t51 t59 t67}
     {tm11 tm3 t5 t13 t21 t29 t37 t45 t53 t61 t69}
     {tm9 tm1 t7 t15 t23 t31 t39 t47 t55 t63 t71}
 }
-set route 0
 for {set f 0} {$f < 4} {incr f} {
     foreach k [list [expr {2 * $f}] [expr {2 * $f + 8}]] x [lmap x $out_x {expr {$f * $folder_width + $x}}] \
-            y0 [list $outp_y $outn_y] {
-        set y4 [expr {125.0 + $route * 1.2}]
+            y0 [list $outp_y $outn_y] route [list $f [expr {$f + 4}]] {
+        set y4 [expr {125.0 + $route * 3.0}]
         set ring_drop [expr {$ring_x + ($k + 0.5) * $ring_pitch}]
         set ring_node_y [expr {$ring_y + $ring_head + 0.8 + $k * $ring_track_pitch}]
         vwire m3 $x $y0 $y4
@@ -288,7 +289,6 @@ for {set f 0} {$f < 4} {incr f} {
         via3 $ring_drop $y4
         vwire m3 $ring_drop $ring_node_y $y4
         via2 $ring_drop $ring_node_y
-        incr route
     }
 }
 
