@@ -1,6 +1,4 @@
-# Run in batch Magic with the sky130A rcfile. Writes build/layout/damfi_core.gds.
-
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out build/layout
 file mkdir $out
 snap internal
 
@@ -9,12 +7,8 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc place {def x y {flip ""}} {
-    if {$flip eq ""} {
-        getcell $def child 0 0 parent ${x}um ${y}um
-    } else {
-        getcell $def $flip child 0 0 parent ${x}um ${y}um
-    }
+proc place {def x y} {
+    getcell $def child 0 0 parent ${x}um ${y}um
 }
 
 proc device {name args} {
@@ -24,7 +18,7 @@ proc device {name args} {
     return [lindex [cellname list children scratch_$name] 0]
 }
 
-# m1 to m2 at a point; m1 and m2 pads 0.5 um
+# vias with 0.5 um pads
 proc via1 {x y} {
     rect m1 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
@@ -70,7 +64,6 @@ set pair_pitch 2.2
 set stripe 0.77                  ;# source and drain stripe centres from the gate centre
 set tail_y 10.755
 set pair_y 31.8
-set vss_y {0.2 1.3}
 set vtail_y 19.5
 set sbar_y 20.5
 set vh_y 21.3
@@ -139,7 +132,7 @@ for {set i 0} {$i < 11} {incr i} {
     rect m1 [expr {$bx2 + $stripe - 0.115}] $pair_bottom [expr {$ax2 - $stripe + 0.115}] $pair_top
     rect m1 [expr {$bx1 + $stripe - 0.115}] $pair_bottom [expr {$bx2 - $stripe + 0.115}] $pair_top
 
-    # drains up to the output tracks; an even pair's A drain is outn
+    # drains up to the output tracks (an even pair's A drain on outn)
     set a_drain_y [expr {$odd ? $outp_y : $outn_y}]
     set b_drain_y [expr {$odd ? $outn_y : $outp_y}]
     foreach x [list [expr {$ax1 - $stripe}] [expr {$ax2 + $stripe}]] {
@@ -178,7 +171,7 @@ for {set i 0} {$i < 11} {incr i} {
 }
 
 # dummies tied to the rail at both ends of each row
-foreach {x side} [list [expr {[column_x 0] - 2.5 * $pair_pitch}] -1 [expr {[column_x 10] + 2.5 * $pair_pitch}] 1] {
+foreach x [list [expr {[column_x 0] - 2.5 * $pair_pitch}] [expr {[column_x 10] + 2.5 * $pair_pitch}]] {
     place $pair_dummy_dev $x $pair_y
     rect m1 [expr {$x - 0.885}] [expr {$pair_y - 6.0}] [expr {$x + 0.885}] [expr {$pair_y + 8.735}]
     vwire m2 $x 0.75 [expr {$pair_y - 5.5}]
@@ -195,7 +188,8 @@ foreach i {-1 11} {
 }
 
 # LOADS
-# order P N N P P N N P, so both loads share one centroid; heads at vdd, rp2, rn2 and the outputs face the pairs
+# The units go P N N P P N N P, so both loads share one centroid. The heads at vdd, rp2, rn2
+# and the outputs face the pairs.
 set load_order {p1 n1 n2 p2 p3 n3 n4 p4}
 set near {p1 vdd n1 vdd p2 rp2 p3 rp2 n2 rn2 n3 rn2 p4 outp n4 outn}
 set far {p1 rp1 p2 rp1 n1 rn1 n2 rn1 p3 rp3 p4 rp3 n3 rn3 n4 rn3}
@@ -229,8 +223,9 @@ via2 [lindex $out_x 0] $outp_y
 via2 [lindex $out_x 1] $outn_y
 
 # RING
-# half a of segment k at position k and half b at 31 - k, so every segment has its centroid
-# at the middle of the row; ends of a at n_k (top) and s_k (bottom), of b at s_k and n_k+1
+# Half a of segment k sits at position k and half b at 31 - k, so every segment has its centroid
+# at the middle of the row. Half a joins n(k) at the top to s(k) at the bottom, and half b joins
+# s(k) to n(k+1).
 set ring_pitch 3.0
 set ring_head 70.85
 set ring_track_pitch 1.1
