@@ -110,14 +110,14 @@ xbot3 sense vss bottom bottom sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.1
 
 * REPLICA CURRENT SENSE
 * The sinks are cascoded from the cascode bias below, because their drains sit near 1 V while the diode sits near 0.35 V.
-xsense0 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; eight units, diode
-xsense1 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xsense2 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xsense3 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xsense4 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xsense5 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xsense6 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xsense7 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsense0 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; eight units, diode
+xsense1 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsense2 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsense3 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsense4 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsense5 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsense6 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsense7 sense sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * CASCODE BIAS
 * The top follower current runs through a cascode unit over a diode unit, both at the sense density,
@@ -126,15 +126,16 @@ xcbias0 cascbias cascbias cbfoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=1
 xcbias1 cascbias cascbias cbfoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xcbias2 cascbias cascbias cbfoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xcbias3 cascbias cascbias cbfoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xcbfoot0 cbfoot cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; diode unit
-xcbfoot1 cbfoot cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xcbfoot2 cbfoot cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xcbfoot3 cbfoot cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xcbfoot0 cbfoot cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; diode unit
+xcbfoot1 cbfoot cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xcbfoot2 cbfoot cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xcbfoot3 cbfoot cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * MIRROR SINKS
-* The nfet units have twice and the pfet units four times the area of the first design, and the
-* reference branch carries the whole replica current into four pfet units. Together they cut the
-* mirror's share of the extension error by about two.
+* Every mirror unit has four times the area of the first design, and the reference branch carries
+* the whole replica current into four pfet units. Together they cut the mirror's share of the
+* extension error by about two. The nfet units are wide rather than long, so the sense node sits
+* low enough to leave the bottom follower 0.13 V at fs and 105 C, where it dropped out before.
 * Larger units slow the loop, and the start-up at ss_hot sets how far this can go.
 xsrefcas0 refgate cascbias reffoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; reference branch, the whole replica current
 xsrefcas1 refgate cascbias reffoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
@@ -144,22 +145,22 @@ xsrefcas4 refgate cascbias reffoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad
 xsrefcas5 refgate cascbias reffoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xsrefcas6 refgate cascbias reffoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
 xsrefcas7 refgate cascbias reffoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xsref0 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xsref1 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xsref2 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xsref3 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xsref4 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xsref5 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xsref6 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xsref7 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsref0 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsref1 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsref2 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsref3 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsref4 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsref5 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsref6 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsref7 reffoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xsfeedcas0 feedgate cascbias feedfoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; top feed branch
 xsfeedcas1 feedgate cascbias feedfoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xsfeed0 feedfoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xsfeed1 feedfoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xsfeed0 feedfoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xsfeed1 feedfoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xslvlcas0 lvlgate cascbias lvlfoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6 ; level tap on the output
 xslvlcas1 lvlgate cascbias lvlfoot vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.6 ps=80.6
-xslvl0 lvlfoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xslvl1 lvlfoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xslvl0 lvlfoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xslvl1 lvlfoot sense vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * TOP FEED
 xfeeddiode feedgate feedgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; four units
@@ -202,9 +203,9 @@ xkickload0 kick vss kick1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.1
 xkickload1 kick1 vss kick2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xkickload2 kick2 vss kick3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xkickload3 kick3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xkicksense0 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; top follower current clears the kick
-xkicksense1 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xkicksense2 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xkicksense3 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=2.8 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xkicksense0 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; top follower current clears the kick
+xkicksense1 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xkicksense2 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xkicksense3 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xkick feedgate kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; turns the top feed on
 .ends damfi_extref
