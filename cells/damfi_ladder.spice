@@ -166,6 +166,277 @@ xcdt52 t52 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcdt60 t60 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcdt68 t68 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
+* FOLDER TAP DECOUPLING
+* Six 30 um units a tap, 10.9 pF at typical (9.6 pF at low capacitance): a full-scale step of vh
+* puts about 13 fC into a tap through each tap-side pair device, and the bare 274 kOhm ladder
+* needs over 1 us to take it back. On 10 pF the tap moves by about 1 mV and the active tap keeps
+* about 0.05 LSB of it 150 ns later. MIM rather than MOS capacitors, because taps -15 to 7 sit too
+* low to keep an nfet in inversion at ss_cold.
+xcftm15_0 tm15 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm15_1 tm15 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm15_2 tm15 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm15_3 tm15 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm15_4 tm15 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm15_5 tm15 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm13_0 tm13 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm13_1 tm13 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm13_2 tm13 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm13_3 tm13 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm13_4 tm13 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm13_5 tm13 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm11_0 tm11 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm11_1 tm11 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm11_2 tm11 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm11_3 tm11 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm11_4 tm11 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm11_5 tm11 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm9_0 tm9 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm9_1 tm9 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm9_2 tm9 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm9_3 tm9 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm9_4 tm9 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm9_5 tm9 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm7_0 tm7 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm7_1 tm7 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm7_2 tm7 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm7_3 tm7 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm7_4 tm7 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm7_5 tm7 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm5_0 tm5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm5_1 tm5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm5_2 tm5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm5_3 tm5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm5_4 tm5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm5_5 tm5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm3_0 tm3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm3_1 tm3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm3_2 tm3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm3_3 tm3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm3_4 tm3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm3_5 tm3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm1_0 tm1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm1_1 tm1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm1_2 tm1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm1_3 tm1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm1_4 tm1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcftm1_5 tm1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft1_0 t1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft1_1 t1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft1_2 t1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft1_3 t1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft1_4 t1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft1_5 t1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft3_0 t3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft3_1 t3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft3_2 t3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft3_3 t3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft3_4 t3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft3_5 t3 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft5_0 t5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft5_1 t5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft5_2 t5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft5_3 t5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft5_4 t5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft5_5 t5 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft7_0 t7 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft7_1 t7 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft7_2 t7 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft7_3 t7 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft7_4 t7 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft7_5 t7 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft9_0 t9 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft9_1 t9 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft9_2 t9 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft9_3 t9 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft9_4 t9 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft9_5 t9 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft11_0 t11 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft11_1 t11 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft11_2 t11 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft11_3 t11 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft11_4 t11 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft11_5 t11 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft13_0 t13 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft13_1 t13 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft13_2 t13 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft13_3 t13 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft13_4 t13 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft13_5 t13 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft15_0 t15 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft15_1 t15 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft15_2 t15 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft15_3 t15 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft15_4 t15 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft15_5 t15 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft17_0 t17 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft17_1 t17 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft17_2 t17 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft17_3 t17 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft17_4 t17 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft17_5 t17 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft19_0 t19 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft19_1 t19 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft19_2 t19 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft19_3 t19 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft19_4 t19 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft19_5 t19 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft21_0 t21 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft21_1 t21 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft21_2 t21 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft21_3 t21 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft21_4 t21 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft21_5 t21 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft23_0 t23 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft23_1 t23 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft23_2 t23 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft23_3 t23 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft23_4 t23 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft23_5 t23 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft25_0 t25 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft25_1 t25 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft25_2 t25 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft25_3 t25 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft25_4 t25 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft25_5 t25 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft27_0 t27 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft27_1 t27 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft27_2 t27 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft27_3 t27 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft27_4 t27 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft27_5 t27 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft29_0 t29 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft29_1 t29 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft29_2 t29 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft29_3 t29 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft29_4 t29 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft29_5 t29 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft31_0 t31 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft31_1 t31 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft31_2 t31 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft31_3 t31 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft31_4 t31 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft31_5 t31 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft33_0 t33 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft33_1 t33 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft33_2 t33 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft33_3 t33 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft33_4 t33 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft33_5 t33 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft35_0 t35 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft35_1 t35 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft35_2 t35 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft35_3 t35 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft35_4 t35 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft35_5 t35 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft37_0 t37 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft37_1 t37 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft37_2 t37 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft37_3 t37 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft37_4 t37 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft37_5 t37 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft39_0 t39 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft39_1 t39 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft39_2 t39 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft39_3 t39 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft39_4 t39 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft39_5 t39 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft41_0 t41 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft41_1 t41 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft41_2 t41 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft41_3 t41 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft41_4 t41 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft41_5 t41 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft43_0 t43 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft43_1 t43 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft43_2 t43 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft43_3 t43 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft43_4 t43 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft43_5 t43 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft45_0 t45 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft45_1 t45 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft45_2 t45 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft45_3 t45 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft45_4 t45 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft45_5 t45 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft47_0 t47 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft47_1 t47 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft47_2 t47 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft47_3 t47 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft47_4 t47 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft47_5 t47 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft49_0 t49 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft49_1 t49 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft49_2 t49 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft49_3 t49 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft49_4 t49 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft49_5 t49 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft51_0 t51 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft51_1 t51 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft51_2 t51 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft51_3 t51 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft51_4 t51 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft51_5 t51 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft53_0 t53 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft53_1 t53 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft53_2 t53 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft53_3 t53 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft53_4 t53 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft53_5 t53 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft55_0 t55 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft55_1 t55 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft55_2 t55 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft55_3 t55 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft55_4 t55 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft55_5 t55 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft57_0 t57 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft57_1 t57 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft57_2 t57 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft57_3 t57 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft57_4 t57 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft57_5 t57 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft59_0 t59 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft59_1 t59 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft59_2 t59 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft59_3 t59 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft59_4 t59 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft59_5 t59 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft61_0 t61 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft61_1 t61 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft61_2 t61 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft61_3 t61 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft61_4 t61 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft61_5 t61 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft63_0 t63 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft63_1 t63 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft63_2 t63 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft63_3 t63 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft63_4 t63 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft63_5 t63 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft65_0 t65 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft65_1 t65 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft65_2 t65 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft65_3 t65 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft65_4 t65 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft65_5 t65 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft67_0 t67 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft67_1 t67 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft67_2 t67 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft67_3 t67 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft67_4 t67 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft67_5 t67 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft69_0 t69 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft69_1 t69 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft69_2 t69 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft69_3 t69 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft69_4 t69 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft69_5 t69 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft71_0 t71 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft71_1 t71 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft71_2 t71 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft71_3 t71 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft71_4 t71 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcft71_5 t71 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * WIRE ESTIMATES
 * each used tap runs about 150 um of metal 1 to its pair or comparator
 cwtm15 tm15 vss 15f
