@@ -47,6 +47,13 @@ xcheck check 0 0 sky130_fd_pr__res_high_po w=1 l=12
 .nodeset v(xext.top)=1.2 v(xext.bottom)=0.62 v(xext.sense)=0.36 v(xext.cascbias)=0.72 v(xext.cbfoot)=0.36
 .nodeset v(xext.refgate)={vdd-0.6} v(xext.feedgate)={vdd-0.6} v(xext.lvlgate)=1.0 v(xext.kick)=0
 
+* ZERO STATE
+* With uic, ngspice starts the transients from the nodesets above, a state that is half running
+* before VDD has risen. Every node that has a nodeset starts from 0 V instead.
+.ic v(vtail)=0 v(xbias.ngate)=0 v(xbias.pgate)=0 v(xbias.kick)=0
+.ic v(xext.top)=0 v(xext.bottom)=0 v(xext.sense)=0 v(xext.cascbias)=0 v(xext.cbfoot)=0
+.ic v(xext.refgate)=0 v(xext.feedgate)=0 v(xext.lvlgate)=0 v(xext.kick)=0
+
 .control
 set num_threads=1
 set wr_singlescale
