@@ -67,23 +67,30 @@ proc ::damfi::ring_signals {} {
     lmap m {0 1 2 3 4 5 6 7} {list v(n$m) v(n[expr {$m + 8}])}
 }
 
-# Slow ramp of vh over the range, 10 mV per us after 20 us of start-up: for each ring signal,
-# its crossings as {level slope} in LSB and volts per LSB, and its smallest in-range slope
-# magnitude. A DC sweep would do, but the start-up branches make every DC point a hard solve.
-proc ::damfi::ring_sweep {} {
+# Slow ramp of vh from tap -12 to tap 76, 10 mV per us after 20 us of start-up, past the fold
+# boundaries at taps -8 and 72 that the range comparators need. A DC sweep would do, but the
+# start-up branches make every DC point a hard solve. extra lists more vectors to keep.
+proc ::damfi::sweep_table {{extra {}}} {
+    set saves [concat v(vh) {*}[ring_signals] $extra]
+    set lines [core_deck "DAMFI ring transfer" 500e-9 0]
+    lappend lines "vvh vh 0 pwl(0 0.45 20u 0.45 130u 1.55)"
+    lappend lines "" ".control" {*}[spice_settings] \
+        "save [join $saves]" "tran 25n 130u 20u 25n" "wrdata sweep.txt [join $saves]" ".endc" ".end"
+    run_deck sweep $lines sweep.txt
+    return [read_table [file join [environment SIGNOFF_DIR] sweep.txt]]
+}
+
+# For each ring signal, its crossings as {level slope} in LSB and volts per LSB, and its smallest
+# slope magnitude inside the range.
+proc ::damfi::ring_sweep {{sweep {}}} {
     variable vrefn
     variable lsb
-    set signals [ring_signals]
-    set saves [concat v(vh) {*}$signals]
-    set lines [core_deck "DAMFI ring transfer" 500e-9 0]
-    lappend lines "vvh vh 0 pwl(0 0.6 20u 0.6 100u 1.4)"
-    lappend lines "" ".control" {*}[spice_settings] \
-        "save [join $saves]" "tran 25n 100u 20u 25n" "wrdata sweep.txt [join $saves]" ".endc" ".end"
-    run_deck sweep $lines sweep.txt
-    set sweep [read_table [file join [environment SIGNOFF_DIR] sweep.txt]]
+    if {$sweep eq ""} {
+        set sweep [sweep_table]
+    }
     set levels [lmap volts [column $sweep v(vh)] {expr {($volts - $vrefn) / $lsb}}]
     set result {}
-    foreach pair $signals {
+    foreach pair [ring_signals] {
         lassign $pair plus minus
         set values [lmap a [column $sweep $plus] b [column $sweep $minus] {expr {$a - $b}}]
         set crossings [crossing_levels $levels $values]
@@ -96,6 +103,50 @@ proc ::damfi::ring_sweep {} {
         lappend result [dict create crossings $crossings slope [tcl::mathfunc::min {*}$inside]]
     }
     return $result
+}
+
+# Slowest decay of each ring signal after a 1 LSB step of vh across one of its crossings, with the
+# fine comparators held in reset as in the hold phase. Step m crosses tap 33 + m, which comparator
+# m resolves; vh is driven through 100 Ohm so that the source adds about 1 ns.
+proc ::damfi::ring_time_constants {} {
+    variable vrefn
+    variable lsb
+    set lines [lsearch -all -inline -not -glob [core_deck "DAMFI ring time constants" 500e-9] "vclk *"]
+    lappend lines "vclk clksrc 0 0"
+    set start 20e-6
+    set spacing 1e-6
+    set levels {}
+    set times {}
+    for {set m 0} {$m <= 8} {incr m} {
+        lappend levels [format %.6f [expr {$vrefn + (32.5 + $m) * $lsb}]]
+        lappend times [expr {$start + ($m - 1) * $spacing}]
+    }
+    lappend lines [pwl_steps vvh vhsource 0 $levels $times 1e-9] "rvh vhsource vh 100"
+    set saves [concat {*}[ring_signals]]
+    lappend lines {*}[control_lines $saves [expr {$start + 8 * $spacing}]]
+    run_deck tau $lines core.txt
+    set table [read_table [file join [environment SIGNOFF_DIR] core.txt]]
+    set time [column $table time]
+    set result {}
+    foreach pair [ring_signals] m {0 1 2 3 4 5 6 7} {
+        lassign $pair plus minus
+        set values [lmap a [column $table $plus] b [column $table $minus] {expr {$a - $b}}]
+        set step [lindex $times [expr {$m + 1}]]
+        set final [value_at $time $values [expr {$step + 0.95 * $spacing}]]
+        lappend result [decay_tau $time $values $step 40e-9 120e-9 $final]
+    }
+    return $result
+}
+
+# Common sources of the 44 pairs, which are the drains of the folder tails.
+proc ::damfi::tail_nodes {} {
+    set nodes {}
+    foreach folder {0 1 2 3} {
+        foreach pair {m2 m1 0 1 2 3 4 5 6 7 8} {
+            lappend nodes v(xcore.xf$folder.s$pair)
+        }
+    }
+    return $nodes
 }
 
 # The coarse and range comparators that load vh in the converter, on the ladder's taps.

@@ -132,6 +132,47 @@ test crossings-2 {unequal lists fail} -body {
     damfi::crossing_levels {0 1 2} {0.1 -0.1}
 } -returnCodes error -match glob -result {crossings need equal lists*}
 
+test decay-1 {a 40 ns tail under a faster start} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 300} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        lappend values [expr {1.0 - 0.004 * exp(-$t / 40e-9) - 0.01 * exp(-$t / 5e-9)}]
+    }
+    format %.2e [damfi::decay_tau $times $values 0 60e-9 150e-9 1.0]
+} -result 4.00e-08
+test decay-2 {a falling response gives the same constant} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 300} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        lappend values [expr {-0.5 + 0.02 * exp(-($t - 10e-9) / 20e-9)}]
+    }
+    format %.2e [damfi::decay_tau $times $values 10e-9 40e-9 120e-9 -0.5]
+} -result 2.00e-08
+test decay-3 {a response that grows fails} -body {
+    damfi::decay_tau {0 1 2 3} {0 0.1 0.2 0.3} 0 1 2 0
+} -returnCodes error -match glob -result {the response does not decay*}
+test decay-4 {a window past the table fails} -body {
+    damfi::decay_tau {0 1 2} {1 0.5 0.25} 0 1 3 0
+} -returnCodes error -match glob -result {*outside the table*}
+
+# FOLD ALIGNMENT
+test margins-1 {the nearer boundary sets each margin, either side} -body {
+    lmap margin [damfi::fold_margins {-8.4 -0.4 7.1 16.0 64.8 72.5} {-4 4 68}] {format %.1f $margin}
+} -result {3.6 3.1 3.2}
+test margins-2 {a threshold past its boundary is negative} -body {
+    lmap margin [damfi::fold_margins {-0.2 2.5 16.0} {4 12}] {format %.1f $margin}
+} -result {-1.5 4.0}
+test margins-3 {a missing boundary fails} -body {
+    damfi::fold_margins {56.0 64.0} {68}
+} -returnCodes error -result {no fold boundary within 6 LSB of tap 72}
+test margins-4 {no threshold fails} -body {
+    damfi::fold_margins {0.0 8.0} {}
+} -returnCodes error -result {fold_margins needs at least one threshold}
+
 # POWER
 test power-1 {supply current ramps from 10 to 30 uA over the middle microsecond} -body {
     set table [damfi::read_table [file join $cases table_ok.txt]]

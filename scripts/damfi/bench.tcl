@@ -34,7 +34,8 @@ proc ::damfi::deck_head {title levels} {
     return $lines
 }
 
-# Run one deck in the run folder; ngspice's own errors, an aborted analysis or a missing table fail the run.
+# Run one deck in the run folder; ngspice's own errors, an aborted analysis, an encoder that was
+# never built (its co-simulation then has no ports) or a missing table fail the run.
 proc ::damfi::run_deck {name lines {tables {}}} {
     set folder [environment SIGNOFF_DIR]
     set deck [file join $folder $name.sp]
@@ -56,7 +57,8 @@ proc ::damfi::run_deck {name lines {tables {}}} {
     set handle [open $log r]
     set text [read $handle]
     close $handle
-    foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)singular matrix}} {
+    foreach pattern {{(?i)\merror\M} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)singular matrix}
+             {(?i)mismatched XSPICE/co-simulator}} {
         if {[regexp -line $pattern $text line]} {
             error "ngspice reported '$line' in $log"
         }

@@ -240,6 +240,50 @@ proc ::damfi::crossing_levels {levels values} {
     return $found
 }
 
+# Time constant of the tail of a settling response, from its distance to the final value at two
+# times after the step: the slowest mode that is left at the later time.
+proc ::damfi::decay_tau {times values t_step early late final} {
+    if {$late <= $early} {
+        error "decay_tau needs the late time after the early one"
+    }
+    set first [expr {abs([value_at $times $values [expr {$t_step + $early}]] - $final)}]
+    set second [expr {abs([value_at $times $values [expr {$t_step + $late}]] - $final)}]
+    if {$second <= 0 || $first <= $second} {
+        error "the response does not decay between [format %.3e $early] and [format %.3e $late]"
+    }
+    return [expr {($late - $early) / log($first / $second)}]
+}
+
+# FOLD ALIGNMENT
+
+# Margin, in LSB, of each coarse or range threshold tap to the two fold boundaries around it, 4 LSB
+# below and above; a boundary is the crossing nearest that place, within 6 LSB. A threshold past
+# its boundary gives a negative margin.
+proc ::damfi::fold_margins {boundaries thresholds} {
+    if {[llength $thresholds] == 0} {
+        error "fold_margins needs at least one threshold"
+    }
+    set margins {}
+    foreach tap $thresholds {
+        set sides {}
+        foreach place [list [expr {$tap - 4}] [expr {$tap + 4}]] {
+            set nearest {}
+            foreach level $boundaries {
+                if {$nearest eq "" || abs($level - $place) < abs($nearest - $place)} {
+                    set nearest $level
+                }
+            }
+            if {$nearest eq "" || abs($nearest - $place) > 6} {
+                error "no fold boundary within 6 LSB of tap $place"
+            }
+            lappend sides $nearest
+        }
+        lassign $sides below above
+        lappend margins [expr {min($tap - $below, $above - $tap)}]
+    }
+    return $margins
+}
+
 # POWER
 
 # Average power over [t0, t1] drawn from supplies; each source is {voltage_column current_column}
