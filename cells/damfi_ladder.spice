@@ -167,11 +167,11 @@ xcdt60 t60 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcdt68 t68 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * FOLDER TAP DECOUPLING
-* Six 30 um units a tap, 10.9 pF at typical (9.6 pF at low capacitance): a full-scale step of vh
-* puts about 13 fC into a tap through each tap-side pair device, and the bare 274 kOhm ladder
-* needs over 1 us to take it back. On 10 pF the tap moves by about 1 mV and the active tap keeps
-* about 0.05 LSB of it 150 ns later. MIM rather than MOS capacitors, because taps -15 to 7 sit too
-* low to keep an nfet in inversion at ss_cold.
+* Six 30 um units a tap, 10.9 pF at typical and 9.6 pF at low capacitance. A full-scale step of vh
+* puts about 13 fC into a tap through each tap-side pair device, and the bare ladder needed over
+* 1 us to take it back; with these the taps move by less than 0.3 mV in the settle bench at ss_cold.
+* MIM rather than MOS units, because the lowest taps (0.41 V at tap -15) would leave an nfet near
+* its threshold.
 xcftm15_0 tm15 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcftm15_1 tm15 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcftm15_2 tm15 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
