@@ -105,9 +105,10 @@ proc ::damfi::ring_sweep {{sweep {}}} {
     return $result
 }
 
-# Slowest decay of each ring signal after a 1 LSB step of vh across one of its crossings, with the
-# fine comparators held in reset as in the hold phase. Step m crosses tap 33 + m, which comparator
-# m resolves; vh is driven through 100 Ohm so that the source adds about 1 ns.
+# Time constant of each ring signal from its decay 40 to 120 ns after a 1 LSB step of vh across
+# one of its crossings, with the fine comparators held in reset as in the hold phase. Step m crosses
+# tap 33 + m, which comparator m resolves, and vh is driven through 100 Ohm. Later on, the small
+# residue that the ladder and the tail line leave decays more slowly and is not the ring's.
 proc ::damfi::ring_time_constants {} {
     variable vrefn
     variable lsb
