@@ -139,12 +139,17 @@ proc ::damfi::ring_time_constants {} {
     return $result
 }
 
-# Common sources of the 44 pairs, which are the drains of the folder tails.
+# Common sources of the 44 pairs, which are the drains of the folder tails. The extracted core is
+# flat, and its nets keep the schematic's path with underscores (xf0_s0 for xf0.s0).
 proc ::damfi::tail_nodes {} {
+    set handle [open [environment SIGNOFF_NETLIST] r]
+    set netlist [read $handle]
+    close $handle
+    set separator [expr {[regexp {\mxf0_sm2\M} $netlist] ? "_" : "."}]
     set nodes {}
     foreach folder {0 1 2 3} {
         foreach pair {m2 m1 0 1 2 3 4 5 6 7 8} {
-            lappend nodes v(xcore.xf$folder.s$pair)
+            lappend nodes v(xcore.xf$folder${separator}s$pair)
         }
     }
     return $nodes
