@@ -1,4 +1,5 @@
-* damfi_core: slowest ring time constant after a step of the held node, comparator inputs as load
+* damfi_core: slowest ring time constant after a step of the held node, with the core's own
+* wiring and pair drains as the only load; the converter's core bench adds the fine comparators
 
 * SUPPLY
 vsupply vdd 0 {vdd}
@@ -57,32 +58,22 @@ xst t71 st 0 sky130_fd_pr__res_high_po_5p73 l=1
 rtop st top 100
 
 * TAIL GATE
-* a diode of the tail's size fed from vdd through 1.2 MOhm, about 1.1 uA at typical
-xbias vdd vtail 0 sky130_fd_pr__res_high_po w=0.35 l=1290
-xdiode vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=15.6 l=8 ad=4.524 as=4.524 pd=31.78 ps=31.78
+* like the bias's tail line: a diode of twelve tail widths at twelve tail currents, fed from vdd
+* through 100 kOhm, and 33 pF of MOS decoupling, so the line's own recovery stays out of the decay
+xbias vdd vtail 0 sky130_fd_pr__res_high_po w=0.35 l=107
+xdiode vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=187.2 l=8 ad=54.29 as=54.29 pd=375 ps=375
+xdecap0 0 vtail 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdecap1 0 vtail 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdecap2 0 vtail 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdecap3 0 vtail 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdecap4 0 vtail 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xdecap5 0 vtail 0 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * HELD NODE
-* 8 LSB step through the 1 kOhm source resistance of the track and hold
-vstep step 0 pwl(0 0.95 200n 0.95 201n 1.05)
+* 1 LSB step through the 1 kOhm source resistance of the track and hold, small enough that no pair
+* slews and the tail line is barely kicked, so the decay is the ring's own mode
+vstep step 0 pwl(0 0.99375 200n 0.99375 201n 1.00625)
 xsource step vh 0 sky130_fd_pr__res_high_po w=1 l=2.5
-
-* FINE COMPARATOR INPUTS
-xcl0 n0 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcl1 n1 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcl2 n2 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcl3 n3 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcl4 n4 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcl5 n5 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcl6 n6 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcl7 n7 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcl8 n8 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcl9 n9 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcl10 n10 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcl11 n11 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcl12 n12 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcl13 n13 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcl14 n14 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
-xcl15 n15 0 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 
 * DEVICE UNDER TEST
 xcore vh vtail vdd 0 tm15 tm13 tm11 tm9 tm7 tm5 tm3 tm1 t1 t3 t5 t7 t9 t11 t13 t15
@@ -103,35 +94,35 @@ let d4 = v(n4) - v(n12)
 let d5 = v(n5) - v(n13)
 let d6 = v(n6) - v(n14)
 let d7 = v(n7) - v(n15)
-* comparator inputs 100 ns and 250 ns after the step against their final values
-meas tran a0 find d0 at=300n
-meas tran b0 find d0 at=450n
+* comparator inputs 20 ns and 80 ns after the step against their final values
+meas tran a0 find d0 at=220n
+meas tran b0 find d0 at=280n
 meas tran f0 find d0 at=1.79u
-meas tran a1 find d1 at=300n
-meas tran b1 find d1 at=450n
+meas tran a1 find d1 at=220n
+meas tran b1 find d1 at=280n
 meas tran f1 find d1 at=1.79u
-meas tran a2 find d2 at=300n
-meas tran b2 find d2 at=450n
+meas tran a2 find d2 at=220n
+meas tran b2 find d2 at=280n
 meas tran f2 find d2 at=1.79u
-meas tran a3 find d3 at=300n
-meas tran b3 find d3 at=450n
+meas tran a3 find d3 at=220n
+meas tran b3 find d3 at=280n
 meas tran f3 find d3 at=1.79u
-meas tran a4 find d4 at=300n
-meas tran b4 find d4 at=450n
+meas tran a4 find d4 at=220n
+meas tran b4 find d4 at=280n
 meas tran f4 find d4 at=1.79u
-meas tran a5 find d5 at=300n
-meas tran b5 find d5 at=450n
+meas tran a5 find d5 at=220n
+meas tran b5 find d5 at=280n
 meas tran f5 find d5 at=1.79u
-meas tran a6 find d6 at=300n
-meas tran b6 find d6 at=450n
+meas tran a6 find d6 at=220n
+meas tran b6 find d6 at=280n
 meas tran f6 find d6 at=1.79u
-meas tran a7 find d7 at=300n
-meas tran b7 find d7 at=450n
+meas tran a7 find d7 at=220n
+meas tran b7 find d7 at=280n
 meas tran f7 find d7 at=1.79u
 let ea = sqrt((a0 - f0)^2 + (a1 - f1)^2 + (a2 - f2)^2 + (a3 - f3)^2 + (a4 - f4)^2 + (a5 - f5)^2 + (a6 - f6)^2 + (a7 - f7)^2)
 let eb = sqrt((b0 - f0)^2 + (b1 - f1)^2 + (b2 - f2)^2 + (b3 - f3)^2 + (b4 - f4)^2 + (b5 - f5)^2 + (b6 - f6)^2 + (b7 - f7)^2)
-let tau_ns = 150 / ln(ea / eb)
-let error_100ns_mv = 1000 * ea
-print tau_ns error_100ns_mv
+let tau_ns = 60 / ln(ea / eb)
+let error_20ns_mv = 1000 * ea
+print tau_ns error_20ns_mv
 .endc
 .end
