@@ -25,6 +25,11 @@ proc ::damfi::converter_deck {title levels encoder saves {lead {}} {table conver
     variable warmup
     variable vrefn
     variable vrefp
+    set image build/encoder/damfi_encoder.vvp
+    if {![file exists $image]} {
+        error "missing $image: build the encoder first"
+    }
+    file copy -force $image [environment SIGNOFF_DIR]
     set lines [deck_head $title [concat $encoder cells/damfi.spice]]
     lappend lines "" "* SUPPLIES AND REFERENCES"
     lappend lines "vdd vdd 0 {vdd}"

@@ -22,7 +22,8 @@ aoutputs [d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_ovr] [dout5 dout4 do
 * One threshold at half the supply leaves no unknown band, which the register
 * would take as a second falling clock edge.
 .model encoder_inputs adc_bridge in_low={vdd/2} in_high={vdd/2}
-* The sign-off tool replaces $ROOT by the project root, so the deck may run in any folder.
-.model encoder_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/encoder/damfi_encoder.vvp"]
+* ngspice lowercases this string, so a path with capitals is never found. The bench copies the
+* RTL image into the run folder, where ngspice runs, under a lowercase name.
+.model encoder_rtl d_cosim simulation="ivlng" sim_args=["damfi_encoder.vvp"]
 .model encoder_outputs dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 .ends damfi_encoder

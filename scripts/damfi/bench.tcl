@@ -19,16 +19,6 @@ proc ::damfi::deck_head {title levels} {
         if {![file exists $path]} {
             error "missing level $level"
         }
-        set handle [open $path r]
-        set text [read $handle]
-        close $handle
-        # a level that names $ROOT is copied into the run folder with the project root filled in
-        if {[string first {$ROOT} $text] >= 0} {
-            set path [file join [environment SIGNOFF_DIR] [file tail $level]]
-            set handle [open $path w]
-            puts -nonewline $handle [string map [list {$ROOT} $root] $text]
-            close $handle
-        }
         lappend lines ".include $path"
     }
     return $lines
