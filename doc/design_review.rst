@@ -102,3 +102,101 @@ it now.
        netlist replaces the schematic in those benches.
      - The ``extracted_core`` row of ``signoff/pending``, which stays until the extracted core
        replaces the schematic in the ``ramp``, ``mismatch`` and ``settle`` benches.
+
+Review of the first converter
+-----------------------------
+
+The first converter on transistors was reviewed from its netlists, its clean-clone CI run and its
+waveforms, with what-if runs of the schematic, and a second reading of the revised plan worked its
+budgets again with a tanh-and-ring model. Cases 9 to 21 below are its findings, each with the test
+or run that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 9
+     - critical
+     - A full-scale step just before the hold edge kicks every bare folder tap through the
+       pairs' overlap capacitance, and the 275 kOhm ladder needs over 1 us to recover:
+       2.08 LSB at 150 ns at ss_cold, and the sample after a 1.8 V input read 33 for 32 at tt.
+     - Six 30 um by 30 um MIM units (10.9 pF at typical) on each of the 44 folder taps.
+     - ``folder_settling`` (``settle`` at ss_cold); ``overrange`` rows at tt, ss_hot and
+       ff_hot.
+   * - 10
+     - critical
+     - With a quiet ladder the folded error still decays with about 47 ns at ss_cold, the
+       ring's slowest mode against the fine comparator inputs.
+     - Folder current 1.1 uA with 64 kOhm loads and ring segments (same I_t R_L); the tail
+       line driven by twelve diode units with 33 pF of MOS decoupling.
+     - ``folder_settling``; ``ring_time_constant`` (``core`` bench, comparators as load) and
+       the core's own ``ring_time_constant`` in ``signoff/damfi_core.toml``.
+   * - 11
+     - major
+     - The T/H switch closed 10 ns after the strobe while a fine decision takes up to 15 ns.
+     - The switch closes after the fine and coarse strobes have ended.
+     - ``clkgen`` rows at every corner.
+   * - 12
+     - critical
+     - At ss_hot the ramp read one code high in the rising half of every fold and one low in the
+       falling half (2 LSB), because kickback moved the fine comparator inputs during the slow
+       decision, and the coarse strobe kicked VH in the same window.
+     - The coarse and range comparators strobe on their own phase after the fine decisions;
+       the fine comparator's kickback is reduced.
+     - ``ramp_error`` at every corner; ``motion`` bench row at every corner.
+   * - 13
+     - major
+     - damfi_extref is a feedback circuit whose stability was not shown, and its current spread
+       from -5 to +13 % over 8 mismatch seeds.
+     - Step bench for the loop; mirror units of four times the area and a reference branch at
+       the whole replica current.
+     - ``extref_overshoot`` at every corner; ``ladder_upper_spacing_mismatch`` (20 samples).
+   * - 14
+     - minor
+     - The tracking time constant moved by 4.0 ns across the range at ss_cold against 1.5 ns.
+     - Switch and dummies resized against the real held-node load.
+     - ``th_tau_change`` at ss_cold; ``th_pedestal_change`` at every corner.
+   * - 15
+     - major
+     - At 105 C the fold boundaries at taps -8 and 64 move inward and leave about 3 LSB for the
+       coarse and range thresholds.
+     - The margin is measured from the ring crossings at every corner; the over-range inputs
+       run at both hot corners.
+     - ``coarse_margin`` (``core`` bench); ``overrange`` at tt, ss_hot and ff_hot with inputs at
+       -7.5 and 63.5 LSB.
+   * - 16
+     - major
+     - The upper string's mirror output has 0.12 V at 1.62 V.
+     - The drain-matched reference holds the output voltage; the sink units are wide so the
+       bottom follower stays saturated at fs and 105 C.
+     - ``ladder_upper_spacing`` at every corner; the crossed corners in ``doc/design_notes.rst``.
+   * - 17
+     - minor
+     - CI time was estimated at twice the 30-minute aim.
+     - The ramp runs as four 32-sample segments side by side.
+     - CI wall time in the README.
+   * - 18
+     - minor
+     - The plan put the range comparators on the coarse string, which has no taps -4 and 68.
+     - Plan text corrected; the design reads them from the extension strings.
+     - ``ladder`` and ``overrange`` benches.
+   * - 19
+     - minor
+     - The ring row and the sizing that met it disagreed.
+     - Budget re-split: ladder 0.05 LSB at 10 pF, ring at most 38 ns.
+     - As case 10.
+   * - 20
+     - minor
+     - 1.4 times the tail current with unchanged pairs raises V_GS and eats the tails' headroom.
+     - Pair W/L raised 1.27 times at the same area.
+     - ``tail_headroom`` (``core`` bench, ss_cold); ``startup``; ``ramp`` at ss_cold.
+   * - 21
+     - minor
+     - The plan's two power totals disagreed.
+     - The power bench prints its breakdown by branch.
+     - ``power`` and its branch figures.
