@@ -44,7 +44,7 @@ proc ::damfi::core_deck {title period {strobed 1}} {
     if {!$strobed} {
         return $lines
     }
-    lappend lines "xclk clk strobe track track_b clk_enc vdd 0 damfi_clkgen"
+    lappend lines "xclk clk strobe coarse_strobe track track_b clk_enc vdd 0 damfi_clkgen"
     for {set m 0} {$m < 8} {incr m} {
         lappend lines "xf$m n$m n[expr {$m + 8}] strobe fine$m fine${m}_b vdd 0 damfi_cmp_fine"
     }

@@ -1,7 +1,7 @@
 .subckt damfi vdd vss vin vrefp vrefn clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 ovr
 
 * CLOCK AND TRACK-AND-HOLD
-xclk clk strobe track track_b clk_enc vdd vss damfi_clkgen
+xclk clk strobe coarse_strobe track track_b clk_enc vdd vss damfi_clkgen
 xth vin vh track track_b vdd vss damfi_th
 
 * BIAS AND REFERENCES
@@ -27,17 +27,17 @@ xf6 n6 n14 strobe fine6 fine6_b vdd vss damfi_cmp_fine
 xf7 n7 n15 strobe fine7 fine7_b vdd vss damfi_cmp_fine
 
 * COARSE AND RANGE COMPARATORS
-xc0 vh t4 strobe coarse0 coarse0_b vdd vss damfi_cmp_coarse
-xc1 vh t12 strobe coarse1 coarse1_b vdd vss damfi_cmp_coarse
-xc2 vh t20 strobe coarse2 coarse2_b vdd vss damfi_cmp_coarse
-xc3 vh t28 strobe coarse3 coarse3_b vdd vss damfi_cmp_coarse
-xc4 vh t36 strobe coarse4 coarse4_b vdd vss damfi_cmp_coarse
-xc5 vh t44 strobe coarse5 coarse5_b vdd vss damfi_cmp_coarse
-xc6 vh t52 strobe coarse6 coarse6_b vdd vss damfi_cmp_coarse
-xc7 vh t60 strobe coarse7 coarse7_b vdd vss damfi_cmp_coarse
-xrh vh t68 strobe range_hi range_hi_b vdd vss damfi_cmp_coarse
+xc0 vh t4 coarse_strobe coarse0 coarse0_b vdd vss damfi_cmp_coarse
+xc1 vh t12 coarse_strobe coarse1 coarse1_b vdd vss damfi_cmp_coarse
+xc2 vh t20 coarse_strobe coarse2 coarse2_b vdd vss damfi_cmp_coarse
+xc3 vh t28 coarse_strobe coarse3 coarse3_b vdd vss damfi_cmp_coarse
+xc4 vh t36 coarse_strobe coarse4 coarse4_b vdd vss damfi_cmp_coarse
+xc5 vh t44 coarse_strobe coarse5 coarse5_b vdd vss damfi_cmp_coarse
+xc6 vh t52 coarse_strobe coarse6 coarse6_b vdd vss damfi_cmp_coarse
+xc7 vh t60 coarse_strobe coarse7 coarse7_b vdd vss damfi_cmp_coarse
+xrh vh t68 coarse_strobe range_hi range_hi_b vdd vss damfi_cmp_coarse
 * below tap -4 the pfet comparator's outn is the one that rises
-xrl vh tm4 strobe range_lo_b range_lo vdd vss damfi_cmp_coarse_p
+xrl vh tm4 coarse_strobe range_lo_b range_lo vdd vss damfi_cmp_coarse_p
 
 * ENCODER
 xenc clk_enc rst_n fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 coarse0 coarse1 coarse2 coarse3
@@ -47,8 +47,9 @@ xenc clk_enc rst_n fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 coarse0 coars
 * WIRE ESTIMATES
 * vh runs from the hold capacitor to ten comparators beside the core, about 400 um
 cwvh vh vss 60f
-* strobe reaches 18 comparators, about 800 um of metal 2
-cwstrobe strobe vss 120f
+* each strobe reaches its comparators over about 400 um of metal 2
+cwstrobe strobe vss 60f
+cwcoarse coarse_strobe vss 60f
 cwtrack track vss 20f
 cwtrackb track_b vss 20f
 cwtail vtail vss 100f
