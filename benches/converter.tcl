@@ -19,12 +19,12 @@ proc ::damfi::read_time {n} {
     expr {[hold_time [expr {$n + $warmup + 1}]] + 150e-9}
 }
 
-proc ::damfi::converter_deck {title levels encoder saves} {
+proc ::damfi::converter_deck {title levels encoder saves {top cells/damfi.spice}} {
     variable period
     variable warmup
     variable vrefn
     variable vrefp
-    set lines [deck_head $title [concat cells/damfi_core.spice $encoder cells/damfi.spice]]
+    set lines [deck_head $title [concat cells/damfi_core.spice $encoder [list $top]]]
     lappend lines "" "* SUPPLIES AND REFERENCES"
     lappend lines "vdd vdd 0 {vdd}"
     lappend lines "vrefp refp 0 $vrefp" "rrefp refp vrefp 100"
@@ -63,11 +63,11 @@ proc ::damfi::converter_deck {title levels encoder saves} {
 }
 
 # Run the converter on held levels and return its codes and OVR bits at the read times;
-# encoder lists the files that define damfi_encoder.
-proc ::damfi::converter_run {title levels {encoder cells/damfi_encoder_cosim.spice} {extra {}}} {
+# encoder lists the files that define damfi_encoder, top the file that defines damfi.
+proc ::damfi::converter_run {title levels {encoder cells/damfi_encoder_cosim.spice} {extra {}} {top cells/damfi.spice}} {
     set bits {v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)}
     set saves [concat $bits v(ovr) $extra]
-    run_deck converter [converter_deck "DAMFI $title" $levels $encoder $saves] converter.txt
+    run_deck converter [converter_deck "DAMFI $title" $levels $encoder $saves $top] converter.txt
     set table [read_table [file join [environment SIGNOFF_DIR] converter.txt]]
     set times {}
     for {set n 0} {$n < [llength $levels]} {incr n} {

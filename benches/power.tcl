@@ -3,6 +3,55 @@ source [file join $here .. scripts damfi measure.tcl]
 source [file join $here .. scripts damfi bench.tcl]
 source [file join $here converter.tcl]
 
+# METERED TOP LEVEL
+# A copy of the top level in the run folder feeds each group of blocks from vdd through its
+# own 0 V source, so the breakdown comes from the same run as the total.
+set groups {
+    folders {xcore}
+    extension {xext}
+    bias {xbias}
+    fine {xf0 xf1 xf2 xf3 xf4 xf5 xf6 xf7}
+    coarse {xc0 xc1 xc2 xc3 xc4 xc5 xc6 xc7 xrh xrl}
+    clock {xclk xth xenc}
+}
+set handle [open cells/damfi.spice r]
+set text [read $handle]
+close $handle
+set text [string map [list "\n+" ""] $text]
+set metered {}
+foreach line [split $text "\n"] {
+    set name [lindex [split $line] 0]
+    set supply {}
+    dict for {group members} $groups {
+        if {$name in $members} {
+            set supply vdd_$group
+        }
+    }
+    if {$supply ne ""} {
+        set words [split $line]
+        set count [llength [lsearch -all -exact $words vdd]]
+        if {$count != 1} {
+            error "instance $name names vdd $count times"
+        }
+        set line [join [lreplace $words [lsearch -exact $words vdd] [lsearch -exact $words vdd] $supply]]
+    } elseif {$line eq ".ends damfi"} {
+        foreach group [dict keys $groups] {
+            lappend metered "vmeter_$group vdd_$group vdd 0"
+        }
+    }
+    lappend metered $line
+}
+foreach group [dict keys $groups] {
+    if {[lsearch -glob $metered "* vdd_$group *"] < 0} {
+        error "group $group feeds no instance"
+    }
+}
+set top [file join [damfi::environment SIGNOFF_DIR] damfi_metered.spice]
+set handle [open $top w]
+puts $handle [join $metered "\n"]
+close $handle
+
+# CONVERSIONS
 set damfi::warmup 4
 set levels {}
 for {set i 0} {$i < 16} {incr i} {
@@ -10,10 +59,30 @@ for {set i 0} {$i < 16} {incr i} {
 }
 set cells [file join [damfi::environment PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set encoder [list $cells build/encoder/damfi_encoder_hd.spice]
-set run [damfi::converter_run power $levels $encoder {v(vdd) i(vdd) v(refp) i(vrefp) v(refn) i(vrefn)}]
+set meters [lmap group [dict keys $groups] {string cat "i(vmeter_" $group ")"}]
+set run [damfi::converter_run power $levels $encoder \
+    [concat {v(vdd) i(vdd) v(refp) i(vrefp) v(refn) i(vrefn)} $meters] $top]
 
 # the window starts at the first hold edge after warm-up and spans 16 periods
 set start [damfi::hold_time $damfi::warmup]
 set stop [expr {$start + 16 * $damfi::period}]
-set watts [damfi::mean_power [dict get $run table] {{v(vdd) i(vdd)} {v(refp) i(vrefp)} {v(refn) i(vrefn)}} $start $stop]
-damfi::print_figures [dict create power_uw [format %.3f [expr {$watts * 1e6}]]]
+set table [dict get $run table]
+set watts [damfi::mean_power $table {{v(vdd) i(vdd)} {v(refp) i(vrefp)} {v(refn) i(vrefn)}} $start $stop]
+set figures [dict create power_uw [format %.3f [expr {$watts * 1e6}]]]
+
+# BREAKDOWN
+# The ladder draws from the reference sources; the extension current copy from vdd.
+set parts {}
+foreach group [dict keys $groups] {
+    dict set parts $group [damfi::mean_power $table [list [list v(vdd) i(vmeter_$group)]] $start $stop]
+}
+dict set parts ladder [expr {[dict get $parts extension] + \
+    [damfi::mean_power $table {{v(refp) i(vrefp)} {v(refn) i(vrefn)}} $start $stop]}]
+set accounted 0.0
+foreach {name group} {folders_uw folders ladder_uw ladder bias_uw bias fine_comparators_uw fine
+    coarse_comparators_uw coarse clock_encoder_uw clock} {
+    dict set figures $name [format %.3f [expr {[dict get $parts $group] * 1e6}]]
+    set accounted [expr {$accounted + [dict get $parts $group]}]
+}
+dict set figures unaccounted_uw [format %.3f [expr {($watts - $accounted) * 1e6}]]
+damfi::print_figures $figures

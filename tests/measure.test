@@ -175,4 +175,27 @@ test figures-1 {a figure that is not a number fails} -body {
     damfi::print_figures {power_uw nan?}
 } -returnCodes error -match glob -result {figure power_uw is not a number*}
 
+# DECISIONS
+test rising-time-1 {interpolates the first rise after the given time} -body {
+    damfi::rising_time {0 1 2 3 4 5} {0 1 0 0 2 2} 0.5 1.5
+} -result 3.25
+test rising-time-2 {a falling edge is not a rise} -body {
+    damfi::rising_time {0 1 2} {1 0 0} 0.5 0
+} -returnCodes error -match glob -result {*never rises*}
+test rising-time-3 {unequal lists fail} -body {
+    damfi::rising_time {0 1 2} {0 1} 0.5 0
+} -returnCodes error -match glob -result {*equal lists*}
+test decision-motion-1 {largest move up to regeneration, none after} -body {
+    damfi::decision_motion {0 1 2 3 4 5} {1.0 1.0 1.5 0.8 0.9 5.0} {0 0 0.1 0.2 0.6 1.0} 1 0.5
+} -result {0.5 4}
+test decision-motion-2 {a move of the other sign counts by its size} -body {
+    damfi::decision_motion {0 1 2 3 4} {1.0 1.0 0.7 1.2 9.0} {0 0 0.1 -0.6 -1} 1 0.5
+} -result {0.30000000000000004 3}
+test decision-motion-3 {a latch that never regenerates fails} -body {
+    damfi::decision_motion {0 1 2} {0 0 0} {0 0.1 0.2} 0.5 0.5
+} -returnCodes error -match glob -result {*never regenerates*}
+test decision-motion-4 {a garbled threshold fails} -body {
+    damfi::decision_motion {0 1 2} {0 0 0} {0 0.1 0.2} 0.5 0
+} -returnCodes error -match glob -result {*positive threshold*}
+
 cleanupTests

@@ -240,6 +240,48 @@ proc ::damfi::crossing_levels {levels values} {
     return $found
 }
 
+# DECISIONS
+
+# First time after `after` at which values rise through level, interpolated between points.
+proc ::damfi::rising_time {times values level after} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "rising_time needs equal lists of at least two points"
+    }
+    set previous_t {}
+    set previous_v {}
+    foreach t $times v $values {
+        if {$t >= $after && $previous_t ne "" && $previous_v < $level && $v >= $level} {
+            return [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / ($v - $previous_v)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    error "the signal never rises through $level after $after"
+}
+
+# Motion of a comparator input while its latch regenerates: the largest distance of input from
+# its value at the strobe, up to the time when the latch difference first reaches threshold in
+# magnitude. Returns {motion regeneration_time}.
+proc ::damfi::decision_motion {times input latch strobe_time threshold} {
+    set count [llength $times]
+    if {$count < 2 || $count != [llength $input] || $count != [llength $latch]} {
+        error "decision_motion needs equal lists of at least two points"
+    }
+    if {$threshold <= 0} {
+        error "decision_motion needs a positive threshold"
+    }
+    set start [value_at $times $input $strobe_time]
+    set motion 0.0
+    foreach t $times v $input d $latch {
+        if {$t <= $strobe_time} continue
+        set motion [expr {max($motion, abs($v - $start))}]
+        if {abs($d) >= $threshold} {
+            return [list $motion $t]
+        }
+    }
+    error "the latch never regenerates after $strobe_time"
+}
+
 # POWER
 
 # Average power over [t0, t1] drawn from supplies; each source is {voltage_column current_column}
