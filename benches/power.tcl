@@ -59,7 +59,7 @@ for {set i 0} {$i < 16} {incr i} {
 }
 set cells [file join [damfi::environment PDK_ROOT] sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set encoder [list $cells build/encoder/damfi_encoder_hd.spice]
-set meters [lmap group [dict keys $groups] {string cat "i(vmeter_" $group ")"}]
+set meters [lmap group [dict keys $groups] {string cat "i(v.xadc.vmeter_" $group ")"}]
 set run [damfi::converter_run power $levels $encoder \
     [concat {v(vdd) i(vdd) v(refp) i(vrefp) v(refn) i(vrefn)} $meters] $top]
 
@@ -74,7 +74,7 @@ set figures [dict create power_uw [format %.3f [expr {$watts * 1e6}]]]
 # The ladder draws from the reference sources; the extension current copy from vdd.
 set parts {}
 foreach group [dict keys $groups] {
-    dict set parts $group [damfi::mean_power $table [list [list v(vdd) i(vmeter_$group)]] $start $stop]
+    dict set parts $group [damfi::mean_power $table [list [list v(vdd) i(v.xadc.vmeter_$group)]] $start $stop]
 }
 dict set parts ladder [expr {[dict get $parts extension] + \
     [damfi::mean_power $table {{v(refp) i(vrefp)} {v(refn) i(vrefn)}} $start $stop]}]
