@@ -9,8 +9,8 @@ xsp vin track_b vh vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 ad=27.84 as=27.84
 
 * DUMMIES
 * drain and source on vh, clocked in antiphase, they take back the charge that the switch
-* releases at the hold edge; sized by simulation at ss_cold for a flat pedestal over the range
-xdn vh track_b vh vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* releases at the hold edge; sized by simulation at ss_cold and ff_hot for a flat pedestal
+xdn vh track_b vh vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xdp vh track vh vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=0.35 ad=24.36 as=24.36 pd=168.58 ps=168.58
 
 * HOLD CAPACITOR
