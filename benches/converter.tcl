@@ -20,7 +20,7 @@ proc ::damfi::read_time {n} {
 }
 
 # lead holds the warm-up levels held before the first measured one, one a sample of warmup.
-proc ::damfi::converter_deck {title levels encoder saves {lead {}} {table converter.txt}} {
+proc ::damfi::converter_deck {title levels encoder saves {lead {}} {table converter.txt} {top cells/damfi.spice}} {
     variable period
     variable warmup
     variable vrefn
@@ -30,7 +30,7 @@ proc ::damfi::converter_deck {title levels encoder saves {lead {}} {table conver
         error "missing $image: build the encoder first"
     }
     file copy -force $image [environment SIGNOFF_DIR]
-    set lines [deck_head $title [concat $encoder cells/damfi.spice]]
+    set lines [deck_head $title [concat $encoder [list $top]]]
     lappend lines "" "* SUPPLIES AND REFERENCES"
     lappend lines "vdd vdd 0 {vdd}"
     lappend lines "vrefp refp 0 $vrefp" "rrefp refp vrefp 100"
@@ -75,11 +75,11 @@ proc ::damfi::converter_deck {title levels encoder saves {lead {}} {table conver
 }
 
 # Run the converter on held levels and return its codes and OVR bits at the read times;
-# encoder lists the files that define damfi_encoder.
-proc ::damfi::converter_run {title levels {encoder cells/damfi_encoder_cosim.spice} {extra {}}} {
+# encoder lists the files that define damfi_encoder, top the file that defines damfi.
+proc ::damfi::converter_run {title levels {encoder cells/damfi_encoder_cosim.spice} {extra {}} {top cells/damfi.spice}} {
     set bits {v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)}
     set saves [concat $bits v(ovr) $extra]
-    run_deck converter [converter_deck "DAMFI $title" $levels $encoder $saves] converter.txt
+    run_deck converter [converter_deck "DAMFI $title" $levels $encoder $saves {} converter.txt $top] converter.txt
     set table [read_table [file join [environment SIGNOFF_DIR] converter.txt]]
     set times {}
     for {set n 0} {$n < [llength $levels]} {incr n} {
