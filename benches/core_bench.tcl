@@ -160,8 +160,8 @@ proc ::damfi::coarse_lines {} {
     set lines [list "* coarse and range comparators that load vh in the converter"]
     foreach tap {4 12 20 28 36 44 52 60 68} {
         set name [tap_name $tap]
-        lappend lines "xc$name vh $name strobe c$name c${name}_b vdd 0 damfi_cmp_coarse"
+        lappend lines "xc$name vh $name coarse_strobe c$name c${name}_b vdd 0 damfi_cmp_coarse"
     }
-    lappend lines "xctm4 vh tm4 strobe ctm4 ctm4_b vdd 0 damfi_cmp_coarse_p"
+    lappend lines "xctm4 vh tm4 coarse_strobe ctm4 ctm4_b vdd 0 damfi_cmp_coarse_p"
     return $lines
 }

@@ -26,7 +26,7 @@ set changes [linsert $changes 0 0]
 lappend lines [damfi::pwl_steps vin insrc 0 $held $changes 2e-9]
 lappend lines "rin insrc vin 1k"
 # the coarse and range comparators take the strobe of their own in the converter
-lappend lines {*}[lmap line [damfi::coarse_lines] {string map {" strobe " " coarse_strobe "} $line}]
+lappend lines {*}[damfi::coarse_lines]
 lappend lines {*}[damfi::control_lines {v(vh) v(vin) v(track)} [expr {4 * $period}] 0.2n]
 damfi::run_deck th $lines core.txt
 set table [damfi::read_table [file join [damfi::environment SIGNOFF_DIR] core.txt]]
