@@ -11,20 +11,6 @@ xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.12
 xinp sp inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; W L for offset
 xinn sn inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; W L for offset
 
-* CHARGE COMPENSATION
-* While the tail pulls the pair sources down, the pair gates draw their channel charge from the
-* ring, which dipped by 200 to 300 mV at ss_hot. The ring's two halves do not take the same
-* share of that dip, and the difference reached the inputs as 5 to 10 mV before the latch had
-* decided. A slow edge on release returns part of that charge through a capacitor on each input.
-* A larger capacitor returns more (0.15 pF halved the input motion again) but costs about
-* 1 pJ a decision, which the power budget does not have.
-xcsp strobe_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcsn strobe_b strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrlp release strobe_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak, so release rises over the integration
-xrln release strobe_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcmp inp release sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 ; about 65 fF, as much as the power budget allows
-xcmn inn release sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 ; about 65 fF, as much as the power budget allows
-
 * REGENERATIVE LATCH
 xlatp xp xn sp vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for matching
 xlatn xn xp sn vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for matching

@@ -45,6 +45,13 @@ held node (core and all comparators) the ``th`` bench gives 10.4, 13.5 and 11.5 
 and 1.4 V, a change of 3.1 ns, against 1.5 ns. The load on the held node is larger than the 3 pF
 the plan assumed. ``th_tau_change`` stays pending.
 
+**Load on the held node.** With the switch closing 40 ns after the rising edge, the change at
+ss_cold was 2.40 ns. Twice the switch width gave 2.16 ns, half the hold capacitor 1.88 ns and both
+together 1.74 ns, so most of the mid-range excess comes with the load on vh (the 44 pair gates and
+ten comparator inputs), which the T/H cell cannot change. A wider nfet dummy (40 um) gave 1.69 ns
+and brought the pedestal change at ff_hot from 0.125 to 0.103 LSB. Both rows stay pending with
+these three attempts recorded.
+
 Ladder
 ------
 
@@ -93,6 +100,18 @@ four times the ladder current and its copy (about 30 uW more), so the unit stays
 now and ``folder_settling`` stays pending. In normal operation the held node moves when tracking
 starts, 390 ns before the point that the row measures, where the error is 0.1 LSB.
 
+**Decoupled taps.** Six 30 um by 30 um MIM units on every folder tap (10.9 pF at typical, 9.6 pF
+at the low capacitance corner) bring the kick to q/C_d and took the schematic's settling at
+ss_cold from 2.08 to 0.284 LSB. MOS capacitors were not used, because tap -15 sits at 0.41 V,
+where an nfet does not stay inverted.
+
+**Tail gate line.** What was left came from the tail line. The 44 tails kick it by 2.7 mV on a
+full-scale step, it recovered with about 325 ns, and through the pairs it dragged the held node
+by 1.6 mV. With the line pinned in a what-if the bench read 0.186 LSB. Twelve diode units and
+33 pF of nfet_01v8_lvt decoupling (inverted at the line's 0.53 to 0.62 V) gave 0.231 LSB on the
+schematic, for 11 uW more at tt. 66 pF on six units gave 0.211 LSB but took 14.7 us to start up
+from zero at ss_cold, and nine units gave 0.233 LSB.
+
 Comparators
 -----------
 
@@ -124,6 +143,20 @@ and, where named, at ss_cold and ff_hot.
 - The track delay of the clock generator rose by 66 % from tt to ss_cold, because resistor,
   capacitor and gate delays all rise together. The delay resistors were recentred (375 kOhm for
   the strobe, 175 kOhm for the track delay), which holds both within 30 % over the corners.
+- The T/H switch closed 10 ns after the strobe while the fine comparators took up to 16 ns. The
+  coarse and range comparators now strobe on a phase of their own after the fine strobe ends,
+  and the switch closes about 40 ns after the rising edge, after both strobes (4 to 7 ns after
+  the coarse strobe at every corner). The third delay ramp costs about 3 uW.
+- At ss_hot each fine comparator's input moved by 20 to 30 mV before its latch decided. While
+  the tail pulls the pair sources down, the pair gates draw channel charge and the ring dips by
+  200 to 300 mV, and the two halves of the ring absorb the dip unequally. A slow release edge
+  that returns charge through 65 fF on each input cut the early drift. The ``motion`` bench
+  still reads 1.5 to 6.7 LSB-equivalents over the corners against 0.25, so
+  ``fine_input_motion`` stays pending.
+- A stronger fine tail made the motion worse (10.5 LSB at W 2.5 um) and a weaker one changed
+  nothing. Neutralising devices of the pair's size with 0.15 pF of charge return cut the motion to
+  1.55 LSB, but raised the fine comparators to 3.7 pJ a decision and the converter to 182 uW, so
+  they were left out.
 
 Bias and extension current
 --------------------------
@@ -149,7 +182,47 @@ These were met on the ``startup`` bench at the four corners.
   small clamp that lifts the gate during start-up brought the 100 us ramp within 2.4 us. The
   clamp's well, first on the level tap, was forward biased at ff_hot (+18 %) and now sits on VDD.
 - Over 8 mismatch seeds at tt (operating point only) the extension current spread from -5 % to
-  +13 %. The mirror units need about four times their area; this is listed as open.
+  +13 %. Over 20 samples of the ``ladder`` bench the upper string's spacing reached 10.7 %
+  against 3 % (sigma of its magnitude 2.7 %). Four attempts are recorded. Twice the unit size
+  gave 5.6 %. Three times gave 4.0 %, but the loop then took 5 to 9 us to settle after a step.
+  Twice the size with the reference branch at the whole replica current (so the pfet ratio is 4
+  to 9, not 1 to 9) gave 3.46 %, but the start-up at ss_hot rose to 10.7 us. The kept design has
+  four times the unit area on both sides and a full-current reference branch, 3.44 % at worst
+  over the 20 samples with start-up within 7.2 us. ``ladder_upper_spacing_mismatch`` stays
+  pending with that figure.
+- At fs and 105 C (a crossed corner) the bottom follower of the replica string had 0.11 V of
+  drain-source voltage, which is not saturation in weak inversion at that temperature, and the
+  replica held 0.55 V in place of 0.6 V: the extension current was 6.6 % low. Wider sink units
+  lower the sense node by 30 mV and leave 4.0 % there. Denser followers fixed fs and 105 C but
+  starved the top feed at sf and -40 C (4.3 %).
+- The start-up bench began its transients from its own starting guesses for the bias (the tail
+  line at 0.57 V) while VDD was still 0, so it never counted the charging of the tail line. It now
+  forces those nodes to 0 V. From zero, six tail-line units with no decoupling start in 4.9 us at
+  ss_cold where the old bench read 6.8 us.
+
+Core layout
+-----------
+
+The core is drawn by ``layout/damfi_core.tcl`` from the kit's generators: one folder cell placed
+four times, with each pair as A B B A over its own tail, dummies at both ends of both rows, the
+loads interdigitated P N N P P N N P, and the two halves of each ring segment placed at
+mirrored positions so that every segment has its centroid at the middle of the row.
+
+- Magic's LU.2 rule wants every diffusion within 15 um of a substrate tie. The 17 um pairs gave
+  472 errors, and tie strips between the rows and above the pairs removed them.
+- In the first layout the outp and outn lines of a folder ran side by side on metal 2 to 4 and
+  coupled 60 fF. That coupling counts twice in the comparator input difference and cost about
+  4 ns of ring time constant. Separated lines and metal 4 tracks 3 um apart brought it to 12 fF.
+  The extracted core carries 2157 fF of wiring in all, 111 to 149 fF on each even ring node.
+- The core's own row first stood in for the fine comparators with 0.5 pF on every ring node and
+  gave 58 to 99 ns after an 8 LSB step, with a tail gate fed through 1.2 MOhm. Both were wrong
+  for the part. The comparators in reset load the ring far less than 0.5 pF (the ``core`` bench,
+  with them, reads 28 to 38 ns), and the undecoupled tail gate's own recovery and the pairs'
+  slewing ruled the late decay. The row now takes the core alone, with a tail line decoupled as
+  in the bias and a 1 LSB step, from 20 to 80 ns after the step.
+- The extracted core is slower than the schematic. Settling at ss_cold rose from 1.94 to 2.26 LSB
+  with the bare ladder, and the tail headroom probes had to follow the extracted netlist's flat
+  net names (xf0_s0 for xf0.s0).
 
 Encoder
 -------
@@ -176,21 +249,30 @@ transient of the project now sets it.
 Fine transitions at ss_hot
 --------------------------
 
-With trtol at 1 the 128-sample ramp reads at most 1 LSB from the ideal code at tt, ss_cold and
+With trtol at 1 the 128-sample ramp read at most 1 LSB from the ideal code at tt, ss_cold and
 ff_hot, with no decrease, and 2 LSB at ss_hot. At ss_hot nearly every code in the rising half
-of a fold is one high and nearly every code in the falling half one low, so the rising fine
-transitions come early and the falling ones late by 0.5 to 1 LSB. That is an offset on every ring
-signal with the same sign. The static transfer at ss_hot (``core`` bench) has at most 0.45 LSB
-and the fine comparator alone at ss_hot has no such offset, so the cause lies in the converter's
-dynamics at that corner and has not been found yet. ``ramp_error`` stays pending.
+of a fold was one high and nearly every code in the falling half one low. Waveforms through
+samples 6 to 11 showed the cause. A comparator with -3.9 mV at the strobe saw its input reach
++10 mV 9 ns later, before its latch regenerated, because the pairs' kickback drives the
+high-impedance ring while the weak-tail StrongARM integrates for 15 ns, and the coarse strobe
+kicked VH in the same window. With the coarse strobe moved after the fine decisions and the
+charge return on the fine inputs (see Comparators), the ramp at ss_hot reads within 1 LSB with
+no decrease, on the extracted core.
 
-Ladder kick after an over-range input
--------------------------------------
+Over-range inputs
+-----------------
 
 After an input at 1.8 V, the next sample at 1.00625 V read 33 where 32 is right, in the
-``overrange`` bench at tt. The pairs' common sources fall by 0.45 V and the ladder takes the
-same kick as in the settling case, so the threshold is still 0.5 LSB off when the comparators
-decide 490 ns later. ``overrange_wrong_codes`` stays pending with the ladder.
+``overrange`` bench at tt, because the ladder was still recovering from the kick of the pairs.
+With the decoupled taps no wrong code is read at tt.
+
+- Above tap 64 ring signal 7 no longer crosses zero (checked up to tap 76), so the fine MSB stays
+  low and P = 4 holds OVR. The upper range comparator only has to sit above the wrap at 63.1 to
+  63.9. At 105 C the low outer boundary moves from -8 to -7.0 LSB, which leaves 3.0 LSB to the
+  range comparator at tap -4 (``coarse_margin``).
+- At ss_hot a 1.8 V input lies above the 1.62 V supply. It turns on the off T/H pfet (gate at
+  VDD, lvt, 105 C) and moves the sample held just before it by about 0.2 V, so 0.63125 V read 24
+  for 2. The input range ends at the supply, and the miss stays listed with its cause.
 
 Fine thresholds at 10 MHz
 -------------------------
@@ -211,6 +293,14 @@ is now the threshold of its own comparator nearest to its tap, and the staircase
 both ends. The 20-sample mean rose from about 0.26 to 0.32 LSB (run ci-8ac9256), under the
 0.35 LSB of ``fine_threshold_sigma`` on the schematic.
 
+Encoder co-simulation
+---------------------
+
+ngspice lowercases the string that names the co-simulation's RTL image. In a clone under a path
+with capitals every converter code read 0, and ngspice only warned that the co-simulator had no
+ports. The bench now copies the image into the run folder under a lowercase name, and a run whose
+log holds that warning, or a missing image, fails.
+
 Simulation time
 ---------------
 
@@ -218,3 +308,8 @@ A whole-converter transient ran at 48 ms a time point, 750 points a conversion. 
 cut a 3 us test from 119 s to 107 s with the same codes, and a 5 ns print step is used in place
 of 1 ns. Raising trtol to 7 as well cut it to 51 s, but decided latches wrongly (see above), so
 trtol stays at 1. The run time of each bench is in the README.
+
+The ramp now runs as four segments of 32 samples side by side, each from its own operating point
+after two warm-up samples of the levels before it, because the ramp moves only half an LSB a
+sample. At tt on the schematic it read the same worst error and no decrease, in 8 minutes of
+wall time on a loaded machine against about 25 for the whole ramp.
