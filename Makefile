@@ -40,15 +40,18 @@ ramp: all
 	cat build/signoff/damfi.sim.ramp/spec/ramp/tt/ramp_codes.txt
 
 # CROSSED CORNERS
-# Each block's shortest bench at the locked corners and at the crossings that they leave out.
+# Each block's shortest bench, without mismatch, at the crossings that the locked corners leave out.
 CROSSED_BENCHES := ladder extref startup clkgen cmp_fine cmp_coarse core th
+CROSSED_CORNERS := ss_fast_supply_cold ff_slow_supply_hot ff_cold sf_cold sf_hot fs_cold fs_hot \
+	ss_low_passives ff_high_passives
 
 crossed: all
 	mkdir -p build/crossed
-	@for bench in $(CROSSED_BENCHES); do \
-		signoff sim signoff/crossed/damfi_crossed.toml $$bench > build/crossed/$$bench.log 2>&1; \
-		grep -h "^$$bench \|^row " build/crossed/$$bench.log; \
-	done
+	@for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+		signoff sim signoff/crossed/damfi_crossed.toml $$bench --corner $$corner --samples 0 \
+			> build/crossed/$$bench.$$corner.log 2>&1; \
+		grep -h "^$$bench $$corner\|^row " build/crossed/$$bench.$$corner.log; \
+	done; done
 
 # TESTS
 tcltest:
