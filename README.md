@@ -7,16 +7,23 @@ designed at transistor level on sky130A. It converts a single-ended input from 0
 A transmission-gate track-and-hold drives four folding amplifiers of eleven cross-coupled
 pairs each. A resistive ring interpolates the four folded outputs into eight, and eight
 StrongARM comparators resolve them into a 16-state cyclic fine code. Eight coarse comparators
-on a string of their own, and two range comparators, give the fold count. A SystemVerilog
-encoder filters the fine code, corrects the coarse count with the fine MSB and registers the
-result on the falling clock edge.
+on a string of their own, and two range comparators, give the fold count. They strobe on a
+phase of their own after the fine decisions, and the track-and-hold closes only after both
+strobes have ended. Every folder tap of the ladder carries 10.9 pF of MIM decoupling against the
+kick of the pairs. A SystemVerilog encoder filters the fine code, corrects the coarse count with
+the fine MSB and registers the result on the falling clock edge.
+
+The core (four folders and the ring) is drawn in Magic by `layout/damfi_core.tcl`, and the
+converter's benches simulate its extracted netlist.
+
+![damfi_core layout](doc/damfi_core_layout.png)
 
 ```
 VIN -1k-> damfi_th --VH--+--> damfi_folder x4 (in damfi_core) --F0..F3--> damfi_interp ring --> damfi_cmp_fine x8 ---+
-                         |        ^ 44 taps, -15 .. 71                                                               +--> damfi_encoder --> DOUT[5:0], OVR
+                         |        ^ 44 taps, -15 .. 71, 10.9 pF each                                                 +--> damfi_encoder --> DOUT[5:0], OVR
                          +--> damfi_cmp_coarse x9, damfi_cmp_coarse_p x1 (taps 4, 12 .. 60, 68, -4) -------------------+
 VREFP, VREFN --> damfi_ladder (64 units, lower string to VSS, upper string fed by damfi_extref, coarse string)
-CLK --> damfi_clkgen (strobe, track, track_b, encoder clock)        damfi_bias --> tail line of the 44 tails
+CLK --> damfi_clkgen (strobe, coarse strobe, track, track_b, encoder clock)   damfi_bias --> tail line of the 44 tails
 ```
 
 ## Results
@@ -96,11 +103,14 @@ Two commands, from the project root:
 | `make ramp` | builds the encoder, runs the whole converter on the 128-sample ramp at typical and prints each sample's ideal and output code |
 | `make test` | builds everything, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and runs the tcltest cases |
 
-`.ci/run` installs what the project needs and calls `make test`.
+`.ci/run` installs what the project needs and calls `make test`. Two more targets serve the
+design work: `make layout` draws the core into `build/layout/` and redraws its picture, and
+`make crossed` runs each block's shortest bench at the crossed corners of
+`signoff/crossed/damfi_crossed.toml` (outside CI, results in `doc/design_notes.rst`).
 
 The project needs these tools on the path: ngspice (with XSPICE and the ivlng co-simulation
-library), Icarus Verilog, Yosys with read_slang, tclsh with tcltest, and the sky130A kit under
-`$PDK_ROOT`. It also needs `signoff`, the sign-off command, which runs every bench at its
+library), Icarus Verilog, Yosys with read_slang, Magic, Netgen, KLayout with its Python module,
+tclsh with tcltest, and the sky130A kit under `$PDK_ROOT`. It also needs `signoff`, the sign-off command, which runs every bench at its
 corners and holds each figure to its limit. Its last line is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
 `signoff/pending`.
@@ -110,10 +120,11 @@ corners and holds each figure to its limit. Its last line is its verdict, and on
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block, and the top level `damfi` |
+| `layout/` | the Magic script that draws the core |
 | `rtl/` | the encoder |
 | `tb/` | the encoder's Icarus testbenches |
 | `benches/` | ngspice decks and Tcl command benches |
-| `scripts/` | measurement procedures (Tcl), encoder synthesis |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `scripts/` | measurement procedures (Tcl), encoder synthesis, the layout picture |
+| `signoff/` | the sign-off configurations (the converter, and the drawn core), the locked limits, the pending list and the crossed corners |
 | `tests/` | tcltest cases, their input files and the planted faults |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the layout picture |
