@@ -41,7 +41,7 @@ ramp: all
 
 # CROSSED CORNERS
 # Each block's shortest bench, without mismatch, at the crossings that the locked corners leave out.
-CROSSED_BENCHES := ladder extref startup clkgen cmp_fine cmp_coarse core th
+CROSSED_BENCHES := ladder extref startup clkgen cmp_fine cmp_coarse th
 CROSSED_CORNERS := ss_fast_supply_cold ff_slow_supply_hot ff_cold sf_cold sf_hot fs_cold fs_hot \
 	ss_low_passives ff_high_passives
 
@@ -52,6 +52,11 @@ crossed: all
 			> build/crossed/$$bench.$$corner.log 2>&1; \
 		grep -h "^$$bench $$corner\|^row " build/crossed/$$bench.$$corner.log; \
 	done; done
+	@for corner in $(CROSSED_CORNERS); do \
+		signoff sim signoff/crossed/damfi_core_crossed.toml core_ring --corner $$corner \
+			> build/crossed/core_ring.$$corner.log 2>&1; \
+		grep -h "^core_ring $$corner\|^row " build/crossed/core_ring.$$corner.log; \
+	done
 
 # TESTS
 tcltest:
