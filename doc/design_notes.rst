@@ -110,7 +110,11 @@ full-scale step, it recovered with about 325 ns, and through the pairs it dragge
 by 1.6 mV. With the line pinned in a what-if the bench read 0.186 LSB. Twelve diode units and
 33 pF of nfet_01v8_lvt decoupling (inverted at the line's 0.53 to 0.62 V) gave 0.231 LSB on the
 schematic, for 11 uW more at tt. 66 pF on six units gave 0.211 LSB but took 14.7 us to start up
-from zero at ss_cold, and nine units gave 0.233 LSB.
+from zero at ss_cold, and nine units gave 0.233 LSB. On the extracted core the tail line no longer
+rules: six units with 16 pF settle to 0.41 LSB at ss_cold against 0.39 for twelve units with
+33 pF, and both read the same wrong codes in the ``overrange`` bench. The six units stay, because
+they save 9.4 uW. The decoupling was halved so that start-up at ss_cold stays at 7.4 us (33 pF on
+six units took 9.8 us).
 
 Comparators
 -----------
@@ -150,8 +154,11 @@ and, where named, at ss_cold and ff_hot.
 - At ss_hot each fine comparator's input moved by 20 to 30 mV before its latch decided. While
   the tail pulls the pair sources down, the pair gates draw channel charge and the ring dips by
   200 to 300 mV, and the two halves of the ring absorb the dip unequally. A slow release edge
-  that returns charge through 65 fF on each input cut the early drift. The ``motion`` bench
-  still reads 1.5 to 6.7 LSB-equivalents over the corners against 0.25, so
+  that returns charge through 65 fF on each input cut the early drift, and the ``motion`` bench
+  then read 1.5 to 6.7 LSB-equivalents over the corners against 0.25. The charge return cost
+  12 uW, which took the converter to 169 uW with the decoupled tail line, and it slowed the
+  ring: settling at ss_cold was 0.57 LSB with it and 0.39 without. The ramp at ss_hot read
+  within 1 LSB without it as well, once the coarse strobe had moved, so it was removed and
   ``fine_input_motion`` stays pending.
 - A stronger fine tail made the motion worse (10.5 LSB at W 2.5 um) and a weaker one changed
   nothing. Neutralising devices of the pair's size with 0.15 pF of charge return cut the motion to
