@@ -21,8 +21,8 @@ xpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 
 * TAIL LINE
 * A branch of its own drives the 44 tail gates, because the core current alone is too slow for them
 * at ss_cold. A full-scale step of vh kicks the line by about 3 mV through the tails' drain overlap.
-* About 16 pF of decoupling holds that kick down. Twelve units settled no better with the extracted
-* core and cost 8 uW, and 33 pF on six units took 9.8 us to start up at ss_cold.
+* About 16 pF of decoupling holds that kick down. Twelve units settled only 0.02 LSB better with the
+* extracted core and cost 9 uW, and 33 pF on six units took 9.8 us to start up at ss_cold.
 xpcopy0 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; six units
 xpcopy1 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpcopy2 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
