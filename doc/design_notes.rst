@@ -300,6 +300,58 @@ is now the threshold of its own comparator nearest to its tap, and the staircase
 both ends. The 20-sample mean rose from about 0.26 to 0.32 LSB (run ci-8ac9256), under the
 0.35 LSB of ``fine_threshold_sigma`` on the schematic.
 
+Crossed corners
+---------------
+
+Each block's shortest bench ran once, without mismatch, at the crossings that the locked corners
+leave out (``make crossed``, configurations in ``signoff/crossed/``, schematic blocks and the
+extracted core, run of 2026-12-20 on the design of this page). The corners are ss at 1.98 V and
+-40 C, ff at 1.62 V and 105 C, ff at 1.98 V and -40 C, sf and fs at 1.62 V and both temperature
+ends, ss at 1.62 V and -40 C with low R and C, and ff at 1.98 V and 105 C with high R and C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block and bench
+     - Worst crossed figure
+     - Where
+     - State
+   * - ladder (``ladder``)
+     - upper string 4.02 % short (limit 3 %); lower taps 0.012 LSB at most
+     - fs, 1.62 V, 105 C
+     - missed, listed
+   * - damfi_extref (``extref``)
+     - 0.002 % overshoot, 3.1 us rise
+     - fs, 1.62 V, 105 C
+     - met
+   * - damfi_bias (``startup``)
+     - start-up 7.2 us; extension current -4.1 % (limit 3 %)
+     - fs, 1.62 V, 105 C
+     - start-up met; extension missed, listed
+   * - damfi_clkgen (``clkgen``)
+     - strobe 17.8 ns (window 18 to 42 ns), switch closes 3.4 ns after the strobes
+     - ff, 1.98 V, -40 C
+     - strobe window missed by 0.2 ns, listed; the decision there takes 5.4 ns
+   * - damfi_cmp_fine (``cmp_fine``)
+     - decision 14.1 ns; kickback 1.03 mV; energy 2.37 pJ
+     - fs 105 C; ff 1.62 V 105 C; ff high R and C
+     - decision met; kickback and energy missed as at the locked corners
+   * - damfi_cmp_coarse and damfi_cmp_coarse_p (``cmp_coarse``)
+     - 10.6 mV of offset at 1.4 V common mode with no mismatch, and no decision edge to time
+       (the bench reports 1000 ns); 2.5 mV at most elsewhere
+     - ff, 1.98 V, -40 C
+     - missed, listed; the threshold moves with the previous decision, as in the open
+       coarse_history case
+   * - damfi_core (``core_ring`` of ``signoff/damfi_core.toml``)
+     - 30.3 ns (limit 38 ns)
+     - ff with high R and C
+     - met at every crossing (18 to 30 ns)
+   * - damfi_th (``th``)
+     - not run: its nine crossed runs take about 45 minutes of one core, and they were
+       stopped so as not to slow the whole run of the same day
+     - 
+     - listed
+
 Encoder co-simulation
 ---------------------
 
