@@ -78,21 +78,21 @@ and stay in `signoff/pending`.
 ### Run time of the benches
 
 Wall time of one run of each transistor bench, measured with `signoff sim` on the 8-core
-development machine with eight to ten runs sharing it (runs of 2026-12-20, schematic). The
-mismatch bench runs once for each of its 20 samples. The whole `signoff run` is meant to take
-30 minutes on 8 cores; with four ramps of about 25 minutes and 20 mismatch runs of about 10
-minutes it takes longer: 50 minutes in the run named above.
+development machine on 2026-12-20, with the extracted core. A bench run alone is much faster than
+inside a whole `signoff run`, where eight benches and the sixteen ramp segments share the cores.
+The mismatch bench runs once for each of its 20 samples and takes most of a whole run.
 
-| Bench | Corners | One run |
-|---|---|---|
-| ramp, 128 samples of the whole converter | tt, ss_cold, ss_hot, ff_hot | 24 to 28 min |
-| power, 20 conversions with the kit-cell encoder | tt | 12 min |
-| mismatch, 133 steps at 5 MHz | tt, 20 samples | 10 min |
-| overrange, 14 samples of the whole converter | tt | 5 min |
-| th | every corner | 4 min |
-| settle | ss_cold | 3.5 min |
-| core, ladder, startup, comparators, clock generator | every corner | under 1 min |
-| encoder (Icarus) | once | 30 s |
+| Bench | Corners | One run alone | In a whole run |
+|---|---|---|---|
+| ramp, four 32-sample segments side by side | tt, ss_cold, ss_hot, ff_hot | 9.5 min (four processes) | about 26 min |
+| mismatch, 137 steps at 5 MHz | tt, 20 samples | about 17 min of one core a sample | over 30 min a sample |
+| power, 20 conversions with the kit-cell encoder | tt | 13 min | about 30 min |
+| overrange, 18 samples of the whole converter | tt, ss_hot, ff_hot | 7 min | |
+| core, th | every corner | 5 min | |
+| settle | ss_cold | 4 min | |
+| startup, ladder, extref, clkgen, cmp_fine, cmp_coarse | every corner | under 1 min | |
+| encoder (Icarus) | once | 30 s | |
+| `signoff run signoff/damfi_core.toml` (DRC, LVS, ring row, fault) | every corner | 40 s | |
 
 ## Set-up
 
