@@ -301,7 +301,7 @@ both ends. The 20-sample mean rose from about 0.26 to 0.32 LSB (run ci-8ac9256),
 0.35 LSB of ``fine_threshold_sigma`` on the schematic.
 
 On the extracted core, with the new clock generator, the ladder decoupling and the fine comparator
-of the first converter, the first samples of the same bench read 0.66 to 0.72 LSB. In sample 1 the
+of the first converter, the first ten samples of the same bench read 0.64 to 0.72 LSB (mean 0.68). In sample 1 the
 transitions of comparators 2, 4, 5 and 7 sit up to 0.6 LSB late on one slope of their ring signal
 and up to 1.1 LSB early on the other, so the error depends on the direction of the signal, as the
 input motion during the decision does. The cause has not been isolated between the drawn ring,
