@@ -132,8 +132,8 @@ or run that covers it now.
      - critical
      - With a quiet ladder the folded error still decays with about 47 ns at ss_cold, the
        ring's slowest mode against the fine comparator inputs.
-     - Folder current 1.1 uA with 64 kOhm loads and ring segments (same I_t R_L); the tail
-       line driven by twelve diode units with 33 pF of MOS decoupling.
+     - Folder current 1.1 uA with 64 kOhm loads and ring segments (same I_t R_L); 16 pF of MOS
+       decoupling on the tail line. Still 0.41 LSB at ss_cold on the extracted core (pending).
      - ``folder_settling``; ``ring_time_constant`` (``core`` bench, comparators as load) and
        the core's own ``ring_time_constant`` in ``signoff/damfi_core.toml``.
    * - 11
@@ -146,8 +146,9 @@ or run that covers it now.
      - At ss_hot the ramp read one code high in the rising half of every fold and one low in the
        falling half (2 LSB), because kickback moved the fine comparator inputs during the slow
        decision, and the coarse strobe kicked VH in the same window.
-     - The coarse and range comparators strobe on their own phase after the fine decisions;
-       the fine comparator's kickback is reduced.
+     - The coarse and range comparators strobe on their own phase after the fine decisions. The
+       ramp at ss_hot now reads within 1 LSB; ff_hot reads 2 LSB on the extracted core and the
+       input motion is still several LSB (both pending).
      - ``ramp_error`` at every corner; ``motion`` bench row at every corner.
    * - 13
      - major
