@@ -224,7 +224,7 @@ mirrored positions so that every segment has its centroid at the middle of the r
 - The core's own row first stood in for the fine comparators with 0.5 pF on every ring node and
   gave 58 to 99 ns after an 8 LSB step, with a tail gate fed through 1.2 MOhm. Both were wrong
   for the part. The comparators in reset load the ring far less than 0.5 pF (the ``core`` bench,
-  with them, reads 28 to 38 ns), and the undecoupled tail gate's own recovery and the pairs'
+  with them, reads 30 to 45 ns), and the undecoupled tail gate's own recovery and the pairs'
   slewing ruled the late decay. The row now takes the core alone, with a tail line decoupled as
   in the bias and a 1 LSB step, from 20 to 80 ns after the step.
 - The extracted core is slower than the schematic. Settling at ss_cold rose from 1.94 to 2.26 LSB
