@@ -26,15 +26,15 @@ lappend lines [damfi::pwl_steps vvh vhsrc 0 $volts $changes 2e-9]
 lappend lines "rvh vhsrc vh 1k"
 
 set fines [lmap m {0 1 2 3 4 5 6 7} {string cat v(fine$m)}]
-# level k is decided at rising edge k + 1 and read 45 ns later
 set stop [expr {([llength $held] + 1) * $period}]
 lappend lines {*}[damfi::control_lines $fines $stop 5n]
 damfi::run_deck mismatch $lines core.txt
 set table [damfi::read_table [file join [damfi::environment SIGNOFF_DIR] core.txt]]
 
+# each level is decided at the first strobe after it is applied and read 45 ns later
 set times {}
 for {set k $warmup} {$k < [llength $held]} {incr k} {
-    lappend times [expr {($k + 1) * $period + 45e-9}]
+    lappend times [expr {[damfi::strobe_after $period [lindex $changes $k]] + 45e-9}]
 }
 set threshold [expr {[damfi::environment SIGNOFF_VDD] / 2.0}]
 set per_comparator {}

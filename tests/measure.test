@@ -217,6 +217,15 @@ test figures-1 {a figure that is not a number fails} -body {
 } -returnCodes error -match glob -result {figure power_uw is not a number*}
 
 # DECISIONS
+test strobe-after-1 {a level applied after an edge is decided at the next one} -body {
+    list [damfi::strobe_after 200e-9 40e-9] [damfi::strobe_after 200e-9 240e-9] [damfi::strobe_after 500e-9 -100e-9]
+} -result {2e-7 4e-7 0.0}
+test strobe-after-2 {a level applied at time zero waits a whole period} -body {
+    damfi::strobe_after 200e-9 0
+} -result 2e-7
+test strobe-after-3 {a period of zero fails} -body {
+    damfi::strobe_after 0 40e-9
+} -returnCodes error -match glob -result {*positive period*}
 test rising-time-1 {interpolates the first rise after the given time} -body {
     damfi::rising_time {0 1 2 3 4 5} {0 1 0 0 2 2} 0.5 1.5
 } -result 3.25

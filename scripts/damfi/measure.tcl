@@ -78,6 +78,15 @@ proc ::damfi::value_at {times values t} {
 
 # CODES
 
+# The first rising clock edge (at whole periods) later than time; a level applied at that time
+# is decided there.
+proc ::damfi::strobe_after {period time} {
+    if {$period <= 0} {
+        error "strobe_after needs a positive period"
+    }
+    expr {(floor($time / $period) + 1) * $period}
+}
+
 # Output codes at the given times from bit columns, least significant first, against a logic threshold.
 proc ::damfi::codes_at {table bits times threshold} {
     set time [column $table time]
