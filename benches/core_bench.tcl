@@ -46,7 +46,7 @@ proc ::damfi::core_deck {title period {strobed 1}} {
     }
     lappend lines "xclk clk strobe coarse_strobe track track_b clk_enc vdd 0 damfi_clkgen"
     for {set m 0} {$m < 8} {incr m} {
-        lappend lines "xf$m n$m n[expr {$m + 8}] strobe fine$m fine${m}_b vdd 0 damfi_cmp_fine"
+        lappend lines "xf$m n$m n[expr {$m + 8}] strobe fine$m fine${m}_b vtail vdd 0 damfi_cmp_fine"
     }
     lappend lines "* the hold capacitor that vh carries in the converter"
     for {set i 1} {$i <= 4} {incr i} {

@@ -43,4 +43,12 @@ xtail40 drest vtail vss vss sky130_fd_pr__nfet_01v8 w=15.6 l=8 ad=4.524 as=4.524
 xtail41 drest vtail vss vss sky130_fd_pr__nfet_01v8 w=15.6 l=8 ad=4.524 as=4.524 pd=31.78 ps=31.78
 xtail42 drest vtail vss vss sky130_fd_pr__nfet_01v8 w=15.6 l=8 ad=4.524 as=4.524 pd=31.78 ps=31.78
 xtail43 dlast vtail vss vss sky130_fd_pr__nfet_01v8 w=15.6 l=8 ad=4.524 as=4.524 pd=31.78 ps=31.78 ; last on the line
+xpre0 drest vtail vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=8 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 ; fine comparator preamplifier tails
+xpre1 drest vtail vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=8 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+xpre2 drest vtail vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=8 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+xpre3 drest vtail vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=8 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+xpre4 drest vtail vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=8 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+xpre5 drest vtail vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=8 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+xpre6 drest vtail vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=8 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
+xpre7 drest vtail vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=8 ad=1.2325 as=1.2325 pd=9.08 ps=9.08
 .ends damfi_tailload

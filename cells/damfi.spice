@@ -17,14 +17,14 @@ xcore vh vtail vdd vss tm15 tm13 tm11 tm9 tm7 tm5 tm3 tm1 t1 t3 t5 t7 t9 t11 t13
 + n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 damfi_core
 
 * FINE COMPARATORS
-xf0 n0 n8 strobe fine0 fine0_b vdd vss damfi_cmp_fine
-xf1 n1 n9 strobe fine1 fine1_b vdd vss damfi_cmp_fine
-xf2 n2 n10 strobe fine2 fine2_b vdd vss damfi_cmp_fine
-xf3 n3 n11 strobe fine3 fine3_b vdd vss damfi_cmp_fine
-xf4 n4 n12 strobe fine4 fine4_b vdd vss damfi_cmp_fine
-xf5 n5 n13 strobe fine5 fine5_b vdd vss damfi_cmp_fine
-xf6 n6 n14 strobe fine6 fine6_b vdd vss damfi_cmp_fine
-xf7 n7 n15 strobe fine7 fine7_b vdd vss damfi_cmp_fine
+xf0 n0 n8 strobe fine0 fine0_b vtail vdd vss damfi_cmp_fine
+xf1 n1 n9 strobe fine1 fine1_b vtail vdd vss damfi_cmp_fine
+xf2 n2 n10 strobe fine2 fine2_b vtail vdd vss damfi_cmp_fine
+xf3 n3 n11 strobe fine3 fine3_b vtail vdd vss damfi_cmp_fine
+xf4 n4 n12 strobe fine4 fine4_b vtail vdd vss damfi_cmp_fine
+xf5 n5 n13 strobe fine5 fine5_b vtail vdd vss damfi_cmp_fine
+xf6 n6 n14 strobe fine6 fine6_b vtail vdd vss damfi_cmp_fine
+xf7 n7 n15 strobe fine7 fine7_b vtail vdd vss damfi_cmp_fine
 
 * COARSE AND RANGE COMPARATORS
 xc0 vh t4 coarse_strobe coarse0 coarse0_b vdd vss damfi_cmp_coarse

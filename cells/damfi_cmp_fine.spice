@@ -1,15 +1,23 @@
-.subckt damfi_cmp_fine inp inn strobe outp outn vdd vss
+.subckt damfi_cmp_fine inp inn strobe outp outn vtail vdd vss
 
-* TAIL AND INPUT PAIR
-* The input pair is regular-Vt nfet_01v8 at W L 60 um2, which puts its own offset near
-* 0.6 mV and leaves room for the latch inside the 0.8 mV budget. The tail is kept weak so
-* the pair integrates near weak inversion, which raises its gain over the latch offset and
-* slows the fall of the pair sources, so less gate charge is drawn from the ring before the
-* decision. Reset devices and output buffers are long because their own mismatch reached
-* the input through the reset release and the load on xp and xn.
+* PREAMPLIFIER
+* A static pair ahead of the latch keeps the latch's gate charge off the ring. Drawn from the
+* ring at every strobe, that charge moved each comparator's inputs by several mV before its
+* latch decided, and the folder and interpolated nodes, loaded unequally once the core is
+* drawn, passed it on to their neighbours as 0.6 to 0.9 LSB of threshold error.
+xpt ptail vtail vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=8 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 ; 0.3 uA, a quarter of a folder tail
+xpp an inp ptail vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; W L for offset, weak inversion
+xpn ap inn ptail vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; W L for offset, weak inversion
+xrp ap vdd vss sky130_fd_pr__res_xhigh_po_0p69 l=320 ; about 1 MOhm, gain near 3.5
+xrn an vdd vss sky130_fd_pr__res_xhigh_po_0p69 l=320 ; about 1 MOhm, gain near 3.5
+
+* LATCH TAIL AND INPUT PAIR
+* The tail is kept weak so the pair integrates near weak inversion, which raises its gain
+* over the latch offset. Reset devices and output buffers are long because their own
+* mismatch reached the input through the reset release and the load on xp and xn.
 xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; moderate current, pair near weak inversion
-xinp sp inp tail vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; W L for offset
-xinn sn inn tail vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; W L for offset
+xinp sp ap tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset divided by the preamplifier gain
+xinn sn an tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset divided by the preamplifier gain
 
 * REGENERATIVE LATCH
 xlatp xp xn sp vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for matching
