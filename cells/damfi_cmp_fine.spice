@@ -6,8 +6,8 @@
 * latch decided, and the folder and interpolated nodes, loaded unequally once the core is
 * drawn, passed it on to their neighbours as 0.6 to 0.9 LSB of threshold error.
 xpt ptail vtail vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=8 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 ; 0.3 uA, a quarter of a folder tail
-xpp an inp ptail vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; W L for offset, weak inversion
-xpn ap inn ptail vss sky130_fd_pr__nfet_01v8 w=20 l=3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; W L for offset, weak inversion
+xpp an inp ptail vss sky130_fd_pr__nfet_01v8 w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 30 um2, offset against ring load
+xpn ap inn ptail vss sky130_fd_pr__nfet_01v8 w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 30 um2, offset against ring load
 xrp ap vdd vss sky130_fd_pr__res_xhigh_po_0p69 l=320 ; about 1 MOhm, gain near 3.5
 xrn an vdd vss sky130_fd_pr__res_xhigh_po_0p69 l=320 ; about 1 MOhm, gain near 3.5
 
