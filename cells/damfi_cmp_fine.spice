@@ -8,8 +8,8 @@
 xpt ptail vtail vss vss sky130_fd_pr__nfet_01v8 w=4.25 l=8 ad=1.2325 as=1.2325 pd=9.08 ps=9.08 ; 0.3 uA, a quarter of a folder tail
 xpp an inp ptail vss sky130_fd_pr__nfet_01v8 w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 30 um2, offset against ring load
 xpn ap inn ptail vss sky130_fd_pr__nfet_01v8 w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 30 um2, offset against ring load
-xrp ap vdd vss sky130_fd_pr__res_xhigh_po_0p69 l=320 ; about 1 MOhm, gain near 3.5
-xrn an vdd vss sky130_fd_pr__res_xhigh_po_0p69 l=320 ; about 1 MOhm, gain near 3.5
+xrp ap vdd vss sky130_fd_pr__res_xhigh_po_0p69 l=480 ; about 1.5 MOhm, gain near 5
+xrn an vdd vss sky130_fd_pr__res_xhigh_po_0p69 l=480 ; about 1.5 MOhm, gain near 5
 
 * LATCH TAIL AND INPUT PAIR
 * The tail is kept weak so the pair integrates near weak inversion, which raises its gain
