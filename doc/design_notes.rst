@@ -116,6 +116,14 @@ rules: six units with 16 pF settle to 0.41 LSB at ss_cold against 0.39 for twelv
 they save 9.4 uW. The decoupling was halved so that start-up at ss_cold stays at 7.4 us (33 pF on
 six units took 9.8 us).
 
+**Fine comparator load.** The fine preamplifier's pair loads the ring with its gate. At 60 um2
+the ``settle`` bench read 0.56 LSB at ss_cold, 0.55 with cascodes on the pair (so the Miller
+capacitance is not the cause), and 0.34 LSB at 30 um2 with 1 MOhm loads. With the 1.5 MOhm
+loads that were kept it reads 0.35 LSB (commit 5425387). The ring still decays with about 46 ns
+there, and a tail of about 1 mV from the ladder and the tail line remains 300 ns after the step,
+so ``folder_settling`` stays pending. The core bench's ring time constant with the comparators as
+load rose from 39.0 to 45.9 ns at ss_cold.
+
 Comparators
 -----------
 
@@ -164,6 +172,19 @@ and, where named, at ss_cold and ff_hot.
   nothing. Neutralising devices of the pair's size with 0.15 pF of charge return cut the motion to
   1.55 LSB, but raised the fine comparators to 3.7 pJ a decision and the converter to 182 uW, so
   they were left out.
+
+- On the extracted core the latch pair's channel charge, drawn from the ring at every strobe, set
+  the fine transitions 0.6 to 0.9 LSB off without mismatch (see Fine thresholds). A static
+  preamplifier now sits between the ring and the latch: an nfet_01v8 pair of 30 um2 in weak
+  inversion on a 0.3 uA tail from the tail line, with 1.5 MOhm res_xhigh_po loads. Its gain is
+  5.4 at ss_cold and 5.7 at ff_hot, its tail sits 0.59 V above VSS at ss_cold, and its outputs
+  stay at 1.46 V or more. The latch pair shrinks to 8 um2, whose offset the gain divides. On the
+  ``cmp_fine`` bench (commit 5425387) the offset is 0.81 mV over 20 samples (from 1.01), the
+  kickback 0.04 mV at tt and 0.49 mV at ff_hot (from 1.25), the decision 6.8 ns at worst (from
+  15.3) and the energy 0.61 pJ a decision with the preamplifier's static current (from 1.61).
+  The bias block has a supply of its own on that bench, so its current is not counted. A 60 um2
+  pair read 0.74 mV but slowed the ring (see Ladder), and 1 MOhm loads read 0.89 mV. Cascodes on
+  the pair cut the input motion at ff_hot only from 1.28 to 1.07 LSB, and were left out.
 
 Bias and extension current
 --------------------------
@@ -300,19 +321,37 @@ is now the threshold of its own comparator nearest to its tap, and the staircase
 both ends. The 20-sample mean rose from about 0.26 to 0.32 LSB (run ci-8ac9256), under the
 0.35 LSB of ``fine_threshold_sigma`` on the schematic.
 
-On the extracted core, with the new clock generator, the ladder decoupling and the fine comparator
-of the first converter, the first ten samples of the same bench read 0.64 to 0.72 LSB (mean 0.68). In sample 1 the
-transitions of comparators 2, 4, 5 and 7 sit up to 0.6 LSB late on one slope of their ring signal
-and up to 1.1 LSB early on the other, so the error depends on the direction of the signal, as the
-input motion during the decision does. The cause has not been isolated between the drawn ring,
-the clock and the ladder, and ``fine_threshold_sigma`` is pending.
+The bench also booked each decision against the level before the one that it decided. A level
+applied 40 ns after edge k is decided at edge k + 1, and was read as level k, so every transition
+came out a quarter LSB low. This is where most of the 0.24 LSB without mismatch came from, and
+the 0.32 LSB of run ci-8ac9256 carried the same shift. Each level is now read at the first strobe
+after it is applied (``strobe_after``), and the schematic core reads 0.125 LSB without mismatch,
+the quantisation of the quarter-LSB staircase.
+
+On the extracted core, with the fine comparator of the first converter, the bench read 0.63 LSB
+without mismatch (0.65 with the strobe at 2 MHz, so the ring's memory is not the cause). The
+transitions of the comparators on folder outputs and of those on interpolated nodes sat 0.6 to
+0.9 LSB apart, with a sign that followed the slope of the fold. The latch pair drew its channel
+charge from the ring at every strobe, and the inputs of every comparator moved by 2 to 7 mV before
+its latch decided. The drawn wiring puts 110 to 150 fF on each folder node and about 12 fF on each
+interpolated node, and the kicks of a comparator's neighbours no longer cancelled on its inputs.
+With every extracted capacitance removed the bench read 0.125 LSB again, and with the coupling
+capacitance moved to ground the error grew. The fine comparator now has a static preamplifier
+(see Comparators). A what-if with its first version (a 60 um2 pair) read 0.15 LSB without
+mismatch over taps 16 to 32 on the extracted core, and the ring nodes moved by less than 0.7 mV
+during a decision. With the 30 um2 pair and 1 MOhm loads the first four mismatch samples read
+0.27 to 0.40 LSB (mean 0.32).
 
 Crossed corners
 ---------------
 
 Each block's shortest bench ran once, without mismatch, at the crossings that the locked corners
 leave out (``make crossed``, configurations in ``signoff/crossed/``, schematic blocks and the
-extracted core, run of 2026-12-20 on the design of this page). The corners are ss at 1.98 V and
+extracted core, runs of 2026-12-20). The blocks ran on the design before the fine preamplifier
+(commit c86f721). The fine comparator and the start-up bench, whose tail line now also carries
+the eight preamplifier tails, ran again on commit 5425387 (start-up 7.22 us and extension
+current -4.10 % at worst, as before).
+The corners are ss at 1.98 V and
 -40 C, ff at 1.62 V and 105 C, ff at 1.98 V and -40 C, sf and fs at 1.62 V and both temperature
 ends, ss at 1.62 V and -40 C with low R and C, and ff at 1.98 V and 105 C with high R and C.
 
@@ -340,9 +379,11 @@ ends, ss at 1.62 V and -40 C with low R and C, and ff at 1.98 V and 105 C with h
      - ff, 1.98 V, -40 C
      - strobe window missed by 0.2 ns, listed; the decision there takes 5.4 ns
    * - damfi_cmp_fine (``cmp_fine``)
-     - decision 14.1 ns; kickback 1.03 mV; energy 2.37 pJ
-     - fs 105 C; ff 1.62 V 105 C; ff high R and C
-     - decision met; kickback and energy missed as at the locked corners
+     - decision 5.99 ns; kickback 0.20 mV; energy 1.01 pJ (rerun with the preamplifier of
+       commit 5425387; the first comparator read 14.1 ns, 1.03 mV and 2.37 pJ)
+     - fs 105 C; ff high R and C; ff high R and C
+     - decision and kickback met; energy above 0.5 pJ, a row stated at tt, where it reads
+       0.61 pJ
    * - damfi_cmp_coarse and damfi_cmp_coarse_p (``cmp_coarse``)
      - 10.6 mV of offset at 1.4 V common mode with no mismatch, and no decision edge to time
        (the bench reports 1000 ns); 2.5 mV at most elsewhere
@@ -354,10 +395,12 @@ ends, ss at 1.62 V and -40 C with low R and C, and ff at 1.98 V and 105 C with h
      - ff with high R and C
      - met at every crossing (18 to 30 ns)
    * - damfi_th (``th``)
-     - not run: its nine crossed runs take about 45 minutes of one core, and they were
-       stopped so as not to slow the whole run of the same day
-     - 
-     - listed
+     - tracking time constant changes by 2.37 ns across the range (limit 1.5 ns); pedestal
+       changes by 0.158 LSB (limit 0.1 LSB); the sample is held and tracked at every crossing
+     - sf, 1.62 V, -40 C; ff, 1.98 V, -40 C
+     - both missed, as at the locked corners (2.23 ns at ss_cold, 0.135 LSB at ff_hot), and
+       pending there; run with the fine comparator before its preamplifier, which loads the
+       ring and not the held node
 
 Encoder co-simulation
 ---------------------

@@ -146,9 +146,10 @@ or run that covers it now.
      - At ss_hot the ramp read one code high in the rising half of every fold and one low in the
        falling half (2 LSB), because kickback moved the fine comparator inputs during the slow
        decision, and the coarse strobe kicked VH in the same window.
-     - The coarse and range comparators strobe on their own phase after the fine decisions. The
-       ramp at ss_hot now reads within 1 LSB; ff_hot reads 2 LSB on the extracted core and the
-       input motion is still several LSB (both pending).
+     - The coarse and range comparators strobe on their own phase after the fine decisions,
+       and each fine comparator has a static preamplifier ahead of its latch (case 22). The
+       ramp reads within 1 LSB at every corner on the extracted core. The input motion is 0.19
+       to 0.28 LSB at tt, ss_cold and ss_hot and 1.28 LSB at ff_hot (pending).
      - ``ramp_error`` at every corner; ``motion`` bench row at every corner.
    * - 13
      - major
@@ -201,3 +202,48 @@ or run that covers it now.
      - The plan's two power totals disagreed.
      - The power bench prints its breakdown by branch.
      - ``power`` and its branch figures.
+
+Change after the review
+-----------------------
+
+The fine comparator gained a static preamplifier once the core was drawn (``doc/design_notes.rst``,
+Fine thresholds). This changes its ports, the load on the ring and the tail line, so the change
+was worked through the same kinds of case as the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 22
+     - critical
+     - On the extracted core the latch pair's kick, drawn from the ring at every strobe, set the
+       transitions of the folder and interpolated comparators 0.6 to 0.9 LSB apart without
+       mismatch (0.63 LSB RMS on the mismatch bench), and the ramp read 2 LSB at ff_hot.
+     - A static preamplifier (30 um2 pair, 0.3 uA, 1.5 MOhm loads, gain 5.4 to 5.7) ahead of
+       a latch pair of 8 um2.
+     - ``fine_threshold_sigma``; ``ramp_error`` at every corner; ``motion`` and ``cmp_fine``
+       rows.
+   * - 23
+     - major
+     - At 1.62 V and ss_cold the ring sits at 1.22 V, and the preamplifier's tail and outputs
+       must stay in saturation there.
+     - The tail node sits 0.59 V above VSS with the tail line at 0.62 V, and the outputs at
+       1.46 V or more, so no change was needed.
+     - ``cmp_fine`` at every corner and at the crossings; ``ramp`` at ss_cold.
+   * - 24
+     - major
+     - The preamplifier's pair loads the ring with its gate: at 60 um2 the settling at ss_cold
+       read 0.56 LSB against 0.41 before.
+     - The pair was halved to 30 um2 (0.35 LSB), which costs comparator offset (0.81 mV
+       against 0.74 mV).
+     - ``folder_settling``; ``ring_time_constant``; ``fine_comparator_offset``.
+   * - 25
+     - minor
+     - Eight more tails on the tail line slow its start-up.
+     - None needed: the start-up bench carries them.
+     - ``bias_startup`` at every corner.

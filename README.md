@@ -6,7 +6,8 @@ designed at transistor level on sky130A. It converts a single-ended input from 0
 
 A transmission-gate track-and-hold drives four folding amplifiers of eleven cross-coupled
 pairs each. A resistive ring interpolates the four folded outputs into eight, and eight
-StrongARM comparators resolve them into a 16-state cyclic fine code. Eight coarse comparators
+StrongARM comparators resolve them into a 16-state cyclic fine code. Each fine comparator has a
+static preamplifier ahead of its latch, which keeps the latch's kick off the ring. Eight coarse comparators
 on a string of their own, and two range comparators, give the fold count. They strobe on a
 phase of their own after the fine decisions, and the track-and-hold closes only after both
 strobes have ended. Every folder tap of the ladder carries 10.9 pF of MIM decoupling against the
@@ -23,7 +24,7 @@ VIN -1k-> damfi_th --VH--+--> damfi_folder x4 (in damfi_core) --F0..F3--> damfi_
                          |        ^ 44 taps, -15 .. 71, 10.9 pF each                                                 +--> damfi_encoder --> DOUT[5:0], OVR
                          +--> damfi_cmp_coarse x9, damfi_cmp_coarse_p x1 (taps 4, 12 .. 60, 68, -4) -------------------+
 VREFP, VREFN --> damfi_ladder (64 units, lower string to VSS, upper string fed by damfi_extref, coarse string)
-CLK --> damfi_clkgen (strobe, coarse strobe, track, track_b, encoder clock)   damfi_bias --> tail line of the 44 tails
+CLK --> damfi_clkgen (strobe, coarse strobe, track, track_b, encoder clock)   damfi_bias --> tail line of the 44 folder tails and the 8 fine preamplifiers
 ```
 
 ## Results
