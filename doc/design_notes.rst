@@ -283,9 +283,11 @@ of a fold was one high and nearly every code in the falling half one low. Wavefo
 samples 6 to 11 showed the cause. A comparator with -3.9 mV at the strobe saw its input reach
 +10 mV 9 ns later, before its latch regenerated, because the pairs' kickback drives the
 high-impedance ring while the weak-tail StrongARM integrates for 15 ns, and the coarse strobe
-kicked VH in the same window. With the coarse strobe moved after the fine decisions and the
-charge return on the fine inputs (see Comparators), the ramp at ss_hot reads within 1 LSB with
-no decrease, on the extracted core.
+kicked VH in the same window. With the coarse strobe moved after the fine decisions the ramp at
+ss_hot read within 1 LSB with no decrease on the extracted core, but ff_hot read 2 LSB just above
+taps 0, 12, 16, 32 and 48. With the fine preamplifier (see Comparators) the ramp reads within
+1 LSB with no decrease at all four corners (commit 5425387), with 3 to 28 of the 128 samples one
+code off.
 
 Over-range inputs
 -----------------
