@@ -5,8 +5,9 @@ source [file join $here core_bench.tcl]
 
 # At 10 MHz the reset kickback of the comparators was still on the ring at the next strobe and
 # moved every threshold by 0.2 to 0.6 LSB, so the strobe runs at 5 MHz, and the step is 1/4 LSB
-# to hold the run time. The quantization adds 0.07 LSB RMS. The staircase reaches 1 LSB past
-# taps 16 and 48, because a transition on those taps can lie more than half an LSB out.
+# to hold the run time. With no mismatch the quarter-LSB steps alone read 0.125 LSB RMS. The
+# staircase reaches 1 LSB past taps 16 and 48, because a transition on those taps can lie more
+# than half an LSB out.
 set period 200e-9
 set warmup 3
 set levels {}
