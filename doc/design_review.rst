@@ -254,3 +254,122 @@ was worked through the same kinds of case as the plan.
      - Eight more tails on the tail line slow its start-up.
      - None needed: the start-up bench carries them.
      - ``bias_startup`` at every corner.
+
+Review of the drawn core, the model and the flow
+------------------------------------------------
+
+The converter with its drawn core, its model, its encoder flow and its datasheet was reviewed from
+its netlists, its layout and a clean-clone run, with short decks of that run repeated at two
+integrator tolerances. A reading of the revised plan, with only the specification, the plan and
+the findings, added cases 35 to 39. Cases 26 to 39 below keep each failing case with the test or
+run that covers it, or say plainly that it is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - 26
+     - major
+     - The model holds the folded outputs static, so its 37.2 dB SINAD at 989.7 kHz lacks the
+       settling error that a full-scale step between samples leaves at ss_cold.
+     - The model's ring moves toward each new level with the ring time constant and the slow
+       residue that the core bench measures at the corner; a short coherent sine on the
+       transistors is compared code by code with the model.
+     - Open, listed as ``model_settling`` in ``signoff/pending``: ``model_sinad`` and
+       ``model_ramp_match`` still run the static model.
+   * - 27
+     - major
+     - At trtol 7 one time step of 3.9 ns crossed the coarse strobe's rising edge and the
+       whole integration of the low range comparator, which then read 0.64 V as below its
+       0.55 V threshold: an edge made inside the circuit is no breakpoint.
+     - Looser settings only where a recorded comparison at every corner shows every code
+       unchanged and every figure within 1 % of its limit.
+     - ``make tolerance``, recorded in ``doc/design_notes.rst`` (Length of a whole run).
+   * - 28
+     - major
+     - The whole run took 91 minutes on 8 cores, near the 120-minute limit of a landing.
+     - Adopted settings per deck kind from the recorded comparison, and the longest benches
+       started first.
+     - The README's run-time table; ``ci_run_time`` in ``signoff/pending`` while over 30
+       minutes.
+   * - 29
+     - critical
+     - ``folder_settling`` reads 0.35 LSB at ss_cold on the extracted core: the ring decays with
+       45.8 ns against 38, and a slow residue of about 1 mV from the ladder and the tail line
+       stays at 300 ns.
+     - Not yet mended: the floor plan of case 30, less preamplifier input capacitance, and a
+       faster recovery of the ladder and the tail line.
+     - ``folder_settling``; ``ring_time_constant``; both pending.
+   * - 30
+     - major
+     - The drawn core puts the ring at one end, so folder 0's outputs run about 500 um to it and
+       the folder nodes carry 110 to 150 fF of unequal wiring.
+     - Not yet mended: the ring beside the folders, with the eight folder outputs over wires of
+       equal length and load.
+     - Open, listed as ``core_floor_plan``; ``ring_time_constant`` and the core's ring row.
+   * - 31
+     - major
+     - At ff_hot the fine comparators' inputs move by 1.28 LSB-equivalents before their
+       latches regenerate, and the neighbour's kick is 0.49 mV: the latch pair's gate pulls the
+       1.5 MOhm preamplifier outputs down by 0.6 to 0.7 V and takes the preamplifier pair out of
+       saturation.
+     - FIX31
+     - ``fine_input_motion`` and ``fine_comparator_kickback`` at every corner; ``ramp`` and
+       ``model_ramp_match`` at ff_hot.
+   * - 32
+     - major
+     - At ss_hot and ff_hot 0.70625 V after 1.39375 V reads 9 for 8, and random in-range
+       levels read one code high after steps of 14 to 35 codes.
+     - Not yet mended: as case 29, and a row of in-range steps of 10 to 50 codes with no wrong
+       code at every corner.
+     - ``overrange_wrong_codes`` (pending); the step row is listed as ``step_recovery``.
+   * - 33
+     - minor
+     - At ss_hot a 1.8 V input arriving during a hold turns on the off pfet of the T/H and moves
+       the held 0.63125 V by about 0.2 V, which reads 37 for 2.
+     - Not yet mended: the off switch must hold with the input up to VDD + 0.3 V.
+     - ``overrange_wrong_codes`` at ss_hot (pending); listed as ``input_above_supply``.
+   * - 34
+     - minor
+     - ngspice drops res_xhigh_po's temperature coefficient, so the 1.5 MOhm preamplifier
+       loads are simulated constant over temperature.
+     - FIX34
+     - TEST34
+   * - 35
+     - major
+     - With PD high and CLK running, the encoder's flops draw 0.36 uA, 3.6 times the standby
+       row.
+     - CLK gated with PD at the clock generator's first gate; standby current with the kit-cell
+       encoder.
+     - Open with the power-down mode (``power_down_mode`` in ``signoff/pending``).
+   * - 36
+     - major
+     - Released at once after power-down, the T/H opens while the tails are still off, and
+       their returning common sources kick VH by 18 to 30 mV.
+     - PD released at a CLK rising edge through a flop that PD sets.
+     - Open with the power-down mode.
+   * - 37
+     - major
+     - The tail line's slow residue needs 3.7 times its decoupling or 2.9 times its diode
+       branch current, and the upper string returns 2.4 us after the extension current.
+     - A charge path for the tail line while the start-up branch is active.
+     - Open with the power-down mode and case 29.
+   * - 38
+     - minor
+     - The power-down bench as drafted could not measure its own rows (floating nodes, latches
+       not reset, a spike row with no reference).
+     - Standby current read once the nodes settle; PD forces every latch; no spike row.
+     - Open with the power-down mode.
+   * - 39
+     - major
+     - Every ramp sample lies a quarter LSB from a fine threshold, so at ff_hot its codes are set
+       by the kick waveform that the tolerance changes, and the model's agreement there had no
+       sample to spare.
+     - The ramp stays at trtol 1 until the comparison holds for it at every corner; the
+       comparison is rerun whenever a signal-path cell changes.
+     - As case 28.
