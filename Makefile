@@ -4,7 +4,7 @@ export TMPDIR := /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all encoder layout flow model ramp noise datasheet test tcltest signoff crossed clean
+.PHONY: all encoder layout flow model ramp noise datasheet test tcltest signoff crossed tolerance clean
 
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -89,6 +89,18 @@ crossed: all
 			> build/crossed/core_ring.$$corner.log 2>&1; \
 		grep -h "^core_ring $$corner\|^row " build/crossed/core_ring.$$corner.log; \
 	done
+
+# SIMULATOR SETTINGS AGAINST TRTOL 1
+# Each converter and core bench at trtol 1 and at candidate settings, into build/tolerance/, with
+# every code and figure that differs and the Newton iterations of each run. BENCHES, CORNERS and
+# CANDIDATES narrow it (BENCHES="motion:tt,ff_hot th:tt"), SAMPLES sets the mismatch samples
+# (default 4, seeds 1 to 4) and make's -j the cores (default 8).
+TOLERANCE_JOBS = $(or $(patsubst -j%,%,$(filter -j%,$(MAKEFLAGS))),8)
+SAMPLES ?= 4
+
+tolerance: all
+	tclsh scripts/tolerance.tcl -jobs $(TOLERANCE_JOBS) -benches "$(BENCHES)" -corners "$(CORNERS)" \
+		-candidates "$(CANDIDATES)" -samples $(SAMPLES)
 
 # TESTS
 tcltest:

@@ -19,8 +19,9 @@ proc ::damfi::read_time {n} {
     expr {[hold_time [expr {$n + $warmup + 1}]] + 150e-9}
 }
 
-# lead holds the warm-up levels held before the first measured one, one a sample of warmup.
-proc ::damfi::converter_deck {title levels encoder saves {lead {}} {table converter.txt} {top cells/damfi.spice}} {
+# lead holds the warm-up levels held before the first measured one, one a sample of warmup; kind
+# chooses the simulator settings.
+proc ::damfi::converter_deck {kind title levels encoder saves {lead {}} {table converter.txt} {top cells/damfi.spice}} {
     variable period
     variable warmup
     variable vrefn
@@ -66,34 +67,40 @@ proc ::damfi::converter_deck {title levels encoder saves {lead {}} {table conver
     }
 
     set stop [expr {[read_time [expr {[llength $levels] - 1}]] + 10e-9}]
-    lappend lines "" ".control" {*}[spice_settings]
+    lappend lines {*}[strobe_marks $kind [clock_rises $period $stop]]
+    lappend lines "" ".control" {*}[spice_settings $kind]
     lappend lines "save [join $saves]"
-    lappend lines "tran 5n [format %.4e $stop]"
+    lappend lines [tran_line $kind 5n $stop]
     lappend lines "wrdata $table [join $saves]"
+    lappend lines "rusage all"
     lappend lines ".endc" ".end"
     return $lines
 }
 
-# Run the converter on held levels and return its codes and OVR bits at the read times;
-# encoder lists the files that define damfi_encoder, top the file that defines damfi.
-proc ::damfi::converter_run {title levels {encoder cells/damfi_encoder_cosim.spice} {extra {}} {top cells/damfi.spice}} {
+# Run the converter on held levels and return its codes and OVR bits at the read times, which
+# also go to KIND_codes.txt; encoder lists the files that define damfi_encoder, top the file
+# that defines damfi.
+proc ::damfi::converter_run {kind levels {encoder cells/damfi_encoder_cosim.spice} {extra {}} {top cells/damfi.spice}} {
     set bits {v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)}
     set saves [concat $bits v(ovr) $extra]
-    run_deck converter [converter_deck "DAMFI $title" $levels $encoder $saves {} converter.txt $top] converter.txt
+    run_deck converter [converter_deck $kind "DAMFI $kind" $levels $encoder $saves {} converter.txt $top] converter.txt
     set table [read_table [file join [environment SIGNOFF_DIR] converter.txt]]
     set times {}
     for {set n 0} {$n < [llength $levels]} {incr n} {
         lappend times [read_time $n]
     }
     set threshold [expr {[environment SIGNOFF_VDD] / 2.0}]
-    return [dict create codes [codes_at $table $bits $times $threshold] \
-                ovr [codes_at $table {v(ovr)} $times $threshold] table $table]
+    set codes [codes_at $table $bits $times $threshold]
+    set ovr [codes_at $table {v(ovr)} $times $threshold]
+    set rows [lmap level $levels code $codes over $ovr {list $level $code $over}]
+    write_rows [file join [environment SIGNOFF_DIR] ${kind}_codes.txt] {level code ovr} $rows
+    return [dict create codes $codes ovr $ovr table $table]
 }
 
 # The same on consecutive segments of the levels, simulated side by side. Each segment starts from
 # its own operating point and holds the warmup levels before it as warm-up, which serves where the
 # input moves little from one sample to the next.
-proc ::damfi::converter_segments {title levels segments {encoder cells/damfi_encoder_cosim.spice}} {
+proc ::damfi::converter_segments {kind levels segments {encoder cells/damfi_encoder_cosim.spice}} {
     variable warmup
     set bits {v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)}
     set saves [concat $bits v(ovr)]
@@ -110,7 +117,7 @@ proc ::damfi::converter_segments {title levels segments {encoder cells/damfi_enc
             set lead [lrange $levels [expr {$first - $warmup}] [expr {$first - 1}]]
         }
         set name converter[llength $parts]
-        lappend jobs [list $name [converter_deck "DAMFI $title, samples $first to $last" $part $encoder $saves $lead $name.txt] $name.txt]
+        lappend jobs [list $name [converter_deck $kind "DAMFI $kind, samples $first to $last" $part $encoder $saves $lead $name.txt] $name.txt]
         lappend parts $part
     }
     run_decks $jobs

@@ -57,9 +57,9 @@ proc ::damfi::core_deck {title period {strobed 1}} {
     return $lines
 }
 
-proc ::damfi::control_lines {saves stop {step 1n}} {
-    list "" ".control" {*}[spice_settings] \
-        "save [join $saves]" "tran $step [format %.4e $stop]" "wrdata core.txt [join $saves]" ".endc" ".end"
+proc ::damfi::control_lines {kind saves stop {step 1n}} {
+    list "" ".control" {*}[spice_settings $kind] "save [join $saves]" [tran_line $kind $step $stop] \
+        "wrdata core.txt [join $saves]" "rusage all" ".endc" ".end"
 }
 
 # The eight comparator inputs as {plus minus} ring nodes.
@@ -74,8 +74,8 @@ proc ::damfi::sweep_job {{extra {}}} {
     set saves [concat v(vh) {*}[ring_signals] $extra]
     set lines [core_deck "DAMFI ring transfer" 500e-9 0]
     lappend lines "vvh vh 0 pwl(0 0.45 20u 0.45 130u 1.55)"
-    lappend lines "" ".control" {*}[spice_settings] \
-        "save [join $saves]" "tran 25n 130u 20u 25n" "wrdata sweep.txt [join $saves]" ".endc" ".end"
+    lappend lines "" ".control" {*}[spice_settings sweep] "save [join $saves]" \
+        [tran_line sweep 25n 130u 20u 25n] "wrdata sweep.txt [join $saves]" "rusage all" ".endc" ".end"
     list sweep $lines sweep.txt
 }
 
@@ -129,7 +129,7 @@ proc ::damfi::ring_time_constants {} {
     lappend lines [pwl_steps vvh vhsource 0 $levels $times 1e-9] "rvh vhsource vh 100"
     set saves [concat {*}[ring_signals]]
     # a 5 ns step gave the same time constants as 1 ns within 0.05 ns, in a quarter of the time
-    lappend lines {*}[control_lines $saves [expr {$start + 8 * $spacing}] 5n]
+    lappend lines {*}[control_lines ring $saves [expr {$start + 8 * $spacing}] 5n]
     run_deck tau $lines core.txt
     set table [read_table [file join [environment SIGNOFF_DIR] core.txt]]
     set time [column $table time]

@@ -31,7 +31,8 @@ lappend lines "rvh vhsrc vh 1k"
 
 set fines [lmap m {0 1 2 3 4 5 6 7} {string cat v(fine$m)}]
 set stop [expr {([llength $held] + 1) * $period}]
-lappend lines {*}[damfi::control_lines $fines $stop 5n]
+lappend lines {*}[damfi::strobe_marks mismatch [damfi::clock_rises $period $stop]]
+lappend lines {*}[damfi::control_lines mismatch $fines $stop 5n]
 damfi::run_deck mismatch $lines core.txt
 set table [damfi::read_table [file join [damfi::environment SIGNOFF_DIR] core.txt]]
 
@@ -42,10 +43,18 @@ for {set k $warmup} {$k < [llength $held]} {incr k} {
 }
 set threshold [expr {[damfi::environment SIGNOFF_VDD] / 2.0}]
 set per_comparator {}
+set columns {}
 foreach fine $fines {
     set decisions [damfi::codes_at $table [list $fine] $times $threshold]
+    lappend columns $decisions
     lappend per_comparator [damfi::thresholds $levels $decisions]
 }
+set rows {}
+for {set i 0} {$i < [llength $levels]} {incr i} {
+    lappend rows [concat [lindex $levels $i] [lmap column $columns {lindex $column $i}]]
+}
+damfi::write_rows [file join [damfi::environment SIGNOFF_DIR] mismatch_decisions.txt] \
+    [concat level [lmap m {0 1 2 3 4 5 6 7} {string cat fine $m}]] $rows
 set errors [damfi::transition_errors $per_comparator $first $last]
 damfi::print_figures [dict create fine_rms_lsb [format %.4f [damfi::rms $errors]] \
                           fine_max_lsb [format %.4f [damfi::worst $errors]]]

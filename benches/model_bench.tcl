@@ -4,7 +4,8 @@ namespace eval ::damfi {
     variable ring_ratio [expr {4 * 68.2 / (2 * 137.6)}]
 }
 
-# A deck bench's file as a job of this bench: its title gives way to the corner's models and cells.
+# A deck bench's file as a job of this bench: its title gives way to the corner's models and cells,
+# and its control section ends with the simulator's counts. The deck keeps its own settings.
 proc ::damfi::deck_file_job {name path} {
     if {![file exists $path]} {
         error "missing deck $path"
@@ -12,6 +13,11 @@ proc ::damfi::deck_file_job {name path} {
     set handle [open $path r]
     set lines [split [string trimright [read $handle]] "\n"]
     close $handle
+    set end [lsearch -exact $lines .endc]
+    if {$end < 0} {
+        error "deck $path has no .endc line"
+    }
+    set lines [linsert $lines $end "rusage all"]
     list $name [concat [deck_head "DAMFI $name for the model" {}] [lrange $lines 1 end]] {}
 }
 

@@ -40,7 +40,8 @@ lappend lines {*}[damfi::coarse_lines]
 # the core deck's own hold capacitor stands in for the T/H here, so drop it
 set lines [lsearch -all -inline -not -glob $lines "xch? vh 0 *"]
 set stop [expr {[lindex $rises 4] + 10e-9}]
-lappend lines {*}[damfi::control_lines $saves $stop]
+lappend lines {*}[damfi::strobe_marks settle $rises]
+lappend lines {*}[damfi::control_lines settle $saves $stop]
 damfi::run_deck settle $lines core.txt
 set table [damfi::read_table [file join [damfi::environment SIGNOFF_DIR] core.txt]]
 

@@ -30,8 +30,10 @@ proc ::damfi::th_job {} {
     # the coarse and range comparators take the strobe of their own in the converter
     lappend lines {*}[coarse_lines]
     set saves {v(vh) v(vin) v(track) v(clk) v(strobe) v(coarse_strobe)}
-    lappend lines "" ".control" {*}[spice_settings] "save [join $saves]" \
-        "tran 0.2n [format %.4e [expr {4 * $period}]]" "wrdata th.txt [join $saves]" ".endc" ".end"
+    set stop [expr {4 * $period}]
+    lappend lines {*}[strobe_marks th [clock_rises $period $stop]]
+    lappend lines "" ".control" {*}[spice_settings th] "save [join $saves]" \
+        [tran_line th 0.2n $stop] "wrdata th.txt [join $saves]" "rusage all" ".endc" ".end"
     list th $lines th.txt
 }
 

@@ -95,9 +95,126 @@ proc ::damfi::pwl_steps {name plus minus levels change_times edge} {
     return "$name $plus $minus pwl($points)"
 }
 
-# Control lines that every transient shares. trtol stays at 1, the value that ngspice takes
-# once an XSPICE device is present: at 7 the time step ran past the regeneration of a latch
-# and settled it the wrong way in 3 of 80 decisions.
-proc ::damfi::spice_settings {} {
-    list "set num_threads=1" "option klu" "option trtol=1" "set wr_singlescale" "set wr_vecnames"
+# SIMULATOR SETTINGS
+# Each kind of transient deck takes its settings from here: trtol, the largest time step in
+# seconds (max_step, empty for none) and the marks around the strobe edges (mark_offsets).
+# ngspice reduces trtol to 1 in any deck with an XSPICE device unless xtrtol is set, so both
+# are written. A kind moves off trtol 1 only where a tolerance comparison (make tolerance) on
+# the final cells reads every code and figure unchanged at every corner.
+namespace eval ::damfi {
+    variable default_settings {trtol 1 max_step {} mark_offsets {}}
+    variable adopted [dict create]
+    # every sample lies a quarter LSB from a fine threshold and the kick at ff_hot sets codes
+    dict set adopted ramp {trtol 1}
+    # at trtol 7 one step crossed the coarse strobe and a range comparator decided wrong
+    dict set adopted overrange {trtol 1}
+    # the figure is the ring's motion during the latch's regeneration, which the step resolves
+    dict set adopted motion {trtol 1}
+    # the same converter deck as overrange, with the kit-cell encoder
+    dict set adopted power {trtol 1}
+    # the fine comparators decide on every level; not compared on the final fine comparator
+    dict set adopted mismatch {trtol 1}
+    # not compared at every corner yet
+    dict set adopted settle {trtol 1}
+    # not compared at every corner yet
+    dict set adopted th {trtol 1}
+    # not compared at every corner yet
+    dict set adopted sweep {trtol 1}
+    # not compared at every corner yet
+    dict set adopted ring {trtol 1}
+}
+
+# Settings of one kind of deck. DAMFI_SPICE_SETTINGS, which only the tolerance comparison sets,
+# replaces the adopted settings of every kind for one run.
+proc ::damfi::deck_settings {kind} {
+    variable default_settings
+    variable adopted
+    if {![dict exists $adopted $kind]} {
+        error "no simulator settings for decks of kind '$kind'"
+    }
+    set chosen [dict get $adopted $kind]
+    if {[info exists ::env(DAMFI_SPICE_SETTINGS)] && [string trim $::env(DAMFI_SPICE_SETTINGS)] ne ""} {
+        set chosen $::env(DAMFI_SPICE_SETTINGS)
+    }
+    if {[catch {dict size $chosen}]} {
+        error "simulator settings '$chosen' are not name-value pairs"
+    }
+    set settings $default_settings
+    dict for {name value} $chosen {
+        if {![dict exists $default_settings $name]} {
+            error "unknown simulator setting '$name' (known: [dict keys $default_settings])"
+        }
+        dict set settings $name $value
+    }
+    set trtol [dict get $settings trtol]
+    if {![string is integer -strict $trtol] || $trtol < 1} {
+        error "trtol '$trtol' is not a whole number of at least 1"
+    }
+    set step [dict get $settings max_step]
+    if {$step ne "" && (![string is double -strict $step] || $step <= 0)} {
+        error "max_step '$step' is not a positive time in seconds"
+    }
+    foreach offset [dict get $settings mark_offsets] {
+        if {![string is double -strict $offset] || $offset < 0} {
+            error "mark offset '$offset' is not a time in seconds"
+        }
+    }
+    return $settings
+}
+
+# Control lines that every transient of a kind shares.
+proc ::damfi::spice_settings {kind} {
+    set trtol [dict get [deck_settings $kind] trtol]
+    list "set num_threads=1" "option klu" "option trtol=$trtol" "set xtrtol=$trtol" \
+        "set wr_singlescale" "set wr_vecnames"
+}
+
+# The tran line of a kind, with the smaller of the deck's own largest step and the kind's.
+proc ::damfi::tran_line {kind step stop {start 0} {largest {}}} {
+    set limit [dict get [deck_settings $kind] max_step]
+    if {$limit ne "" && ($largest eq "" || $limit < $largest)} {
+        set largest $limit
+    }
+    set line "tran $step [format %.4e $stop]"
+    if {$largest ne ""} {
+        append line " $start [format %.4e $largest]"
+    } elseif {$start != 0} {
+        append line " $start"
+    }
+    return $line
+}
+
+# Rising CLK edges of a clock of period from 0 to stop.
+proc ::damfi::clock_rises {period stop} {
+    set rises {}
+    for {set k 0} {$k * $period < $stop} {incr k} {
+        lappend rises [expr {$k * $period}]
+    }
+    return $rises
+}
+
+# A source on a node of its own with a corner at each mark offset after each rising CLK edge.
+# ngspice places a time point on every corner of a source and restarts with a short step after
+# it, while an edge that the clock generator makes is no breakpoint.
+proc ::damfi::strobe_marks {kind rises} {
+    set offsets [dict get [deck_settings $kind] mark_offsets]
+    if {[llength $offsets] == 0} {
+        return {}
+    }
+    set points {}
+    set level 0
+    foreach rise $rises {
+        foreach offset [lsort -real -unique $offsets] {
+            set t [expr {$rise + $offset}]
+            if {[llength $points] == 0 || $t > [lindex $points end-1]} {
+                lappend points [format %.6e $t] $level
+                set level [expr {1 - $level}]
+            }
+        }
+    }
+    set lines [list "* time step marks around the strobe edges" "vmarks marks 0 pwl("]
+    for {set i 0} {$i < [llength $points]} {incr i 16} {
+        lappend lines "+ [join [lrange $points $i [expr {$i + 15}]]]"
+    }
+    lappend lines "+ )" "rmarks marks 0 1meg"
 }

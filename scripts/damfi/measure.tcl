@@ -39,6 +39,20 @@ proc ::damfi::read_table {path} {
     return $columns
 }
 
+# Write rows of fields under a header line of their names.
+proc ::damfi::write_rows {path names rows} {
+    set handle [open $path w]
+    puts $handle [join $names]
+    foreach row $rows {
+        if {[llength $row] != [llength $names]} {
+            close $handle
+            error "row '$row' has [llength $row] fields for [llength $names] names"
+        }
+        puts $handle [join $row]
+    }
+    close $handle
+}
+
 proc ::damfi::column {table name} {
     set key [string tolower $name]
     if {![dict exists $table $key]} {

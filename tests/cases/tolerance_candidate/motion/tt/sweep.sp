@@ -1,0 +1,2 @@
+DAMFI model sweep
+.end

@@ -1,0 +1,2 @@
+DAMFI motion
+.end
