@@ -109,8 +109,9 @@ foreach pair $pairs {
 }
 
 # SCHEDULE
-# Runs start in queue order while their ngspice runs fit in the cores. A run whose folder holds
-# an exit code of 0 for the same settings is kept from an earlier call.
+# Runs start in queue order while their ngspice runs fit in the cores. signoff sim exits with 1
+# where a row is missed as well as where a run fails, so the comparison judges a run by its
+# outputs. A run that ended with 0 or 1 under the same settings is kept from an earlier call.
 proc run_name {setting bench corner} {
     return build/tolerance/$setting/$bench.$corner
 }
@@ -125,7 +126,7 @@ proc finished {folder settings} {
     set handle [open $folder.settings r]
     set used [string trim [read $handle]]
     close $handle
-    expr {$code eq "0" && $used eq $settings}
+    expr {$code in {0 1} && $used eq $settings}
 }
 
 set running {}
@@ -197,11 +198,18 @@ set details {}
 foreach pair $pairs {
     lassign $pair bench corner
     set reference [run_name trtol1 $bench $corner]
+    set expected [expr {$bench eq "mismatch" ? $samples : 1}]
     foreach setting $settings {
         set folder [run_name $setting $bench $corner]
         set status [catch {
-            if {[exit_code $folder] ne "0"} {
-                error "signoff sim ended with [exit_code $folder] (see $folder.log)"
+            foreach run [list $reference $folder] {
+                if {[exit_code $run] ni {0 1}} {
+                    error "signoff sim ended with [exit_code $run] (see $run.log)"
+                }
+                set outputs [dict size [damfi::run_figures $run]]
+                if {$outputs != $expected} {
+                    error "$run holds $outputs bench outputs, not $expected (see $run.log)"
+                }
             }
             set counts [dict get [damfi::run_counts $folder] total]
             set base [dict get [damfi::run_counts $reference] total]

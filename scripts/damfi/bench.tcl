@@ -169,16 +169,35 @@ proc ::damfi::spice_settings {kind} {
         "set wr_singlescale" "set wr_vecnames"
 }
 
-# The tran line of a kind, with the smaller of the deck's own largest step and the kind's.
+# A SPICE number such as 25n or 0.2n in plain units.
+proc ::damfi::spice_value {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {![regexp -nocase {^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg])?$} $text -> number suffix]
+        || ![string is double -strict $number]} {
+        error "'$text' is not a SPICE number"
+    }
+    if {$suffix eq ""} {
+        return [expr {double($number)}]
+    }
+    expr {$number * [dict get $scales [string tolower $suffix]]}
+}
+
+# The tran line of a kind, with the smaller of the deck's own largest step and the kind's. Without
+# a largest step ngspice takes the print step or a fiftieth of the run, whichever is smaller.
 proc ::damfi::tran_line {kind step stop {start 0} {largest {}}} {
+    if {$largest eq ""} {
+        set own [expr {min([spice_value $step], ([spice_value $stop] - [spice_value $start]) / 50.0)}]
+    } else {
+        set own [spice_value $largest]
+    }
     set limit [dict get [deck_settings $kind] max_step]
-    if {$limit ne "" && ($largest eq "" || $limit < $largest)} {
+    if {$limit ne "" && $limit < $own} {
         set largest $limit
     }
     set line "tran $step [format %.4e $stop]"
     if {$largest ne ""} {
-        append line " $start [format %.4e $largest]"
-    } elseif {$start != 0} {
+        append line " $start [format %.4e [spice_value $largest]]"
+    } elseif {[spice_value $start] != 0} {
         append line " $start"
     }
     return $line
