@@ -1,6 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. scripts damfi tolerance.tcl]
+source [file join [file dirname [info script]] .. scripts damfi bench.tcl]
 set cases [file join [file dirname [info script]] cases]
 
 proc text_of {path} {
@@ -68,5 +69,25 @@ test worst-change-4 {no change gives an empty list} -body {
 test worst-change-5 {a garbled value fails} -body {
     damfi::worst_change {{a 1.0 x}}
 } -returnCodes error -match glob -result {*is not numeric}
+
+# LARGEST STEP
+test tran-line-1 {the default largest step of a fine print step stays} -body {
+    set env(DAMFI_SPICE_SETTINGS) {trtol 7 max_step 2e-9}
+    damfi::tran_line th 0.2n 2e-6
+} -cleanup {
+    unset env(DAMFI_SPICE_SETTINGS)
+} -result {tran 0.2n 2.0000e-06}
+test tran-line-2 {a coarse print step gets the candidate's largest step} -body {
+    set env(DAMFI_SPICE_SETTINGS) {trtol 7 max_step 2e-9}
+    damfi::tran_line motion 5n 4.41e-6
+} -cleanup {
+    unset env(DAMFI_SPICE_SETTINGS)
+} -result {tran 5n 4.4100e-06 0 2.0000e-09}
+test tran-line-3 {times with SPICE suffixes} -body {
+    damfi::tran_line sweep 25n 130u 20u 25n
+} -result {tran 25n 1.3000e-04 20u 2.5000e-08}
+test tran-line-4 {a garbled step fails} -body {
+    damfi::tran_line motion 5x 4.41e-6
+} -returnCodes error -result {'5x' is not a SPICE number}
 
 cleanupTests

@@ -194,7 +194,7 @@ proc ::damfi::tran_line {kind step stop {start 0} {largest {}}} {
     if {$limit ne "" && $limit < $own} {
         set largest $limit
     }
-    set line "tran $step [format %.4e $stop]"
+    set line "tran $step [format %.4e [spice_value $stop]]"
     if {$largest ne ""} {
         append line " $start [format %.4e [spice_value $largest]]"
     } elseif {[spice_value $start] != 0} {
