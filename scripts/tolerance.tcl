@@ -29,6 +29,7 @@ for {set k 0} {$k <= 30} {incr k} {
 set candidates [dict create \
     trtol1 {trtol 1} \
     trtol3 {trtol 3} \
+    trtol7 {trtol 7} \
     trtol7_step1n {trtol 7 max_step 1e-9} \
     trtol7_step2n {trtol 7 max_step 2e-9} \
     trtol7_marks [list trtol 7 mark_offsets $marks]]
