@@ -501,7 +501,8 @@ it ran past its two-hour limit before the tests. Single decks of that run, timed
   deck 5 and a motion run 4.3.
 
 ngspice sets trtol to 1 in every deck that holds the co-simulated encoder ("Reducing trtol to 1
-for xspice 'A' devices"), so the converter decks cannot be made faster that way. In a mismatch
+for xspice 'A' devices") unless ``set xtrtol=N`` is given in the control section, which every
+transient deck now writes with its trtol (see Simulator settings against trtol 1). In a mismatch
 deck, which has no XSPICE device, trtol 4 ran 1.8 times faster, but comparators decide there (see
 Wrong decisions from the time step), so it is not used. Gear integration ran 30 % slower, and
 ``option bypass`` moved the operating point and changed the decisions.

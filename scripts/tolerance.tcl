@@ -252,7 +252,9 @@ foreach setting $settings {
     set value [dict get $candidates $setting]
     if {[dict exists $value mark_offsets]} {
         set offsets [dict get $value mark_offsets]
-        dict set value mark_offsets "[llength $offsets] marks from [lindex $offsets 0] to [lindex $offsets end] s"
+        set first [format %.3g [lindex $offsets 0]]
+        set last [format %.3g [lindex $offsets end]]
+        dict set value mark_offsets "[llength $offsets] marks from $first to $last s after each rising CLK edge"
     }
     append text "  $setting: $value\n"
 }
