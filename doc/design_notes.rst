@@ -538,3 +538,42 @@ LSB against 0.3100) and ``ring_time_constant`` (45.84 ns against 45.89) came out
 ci-4ef16e0. The ramp at four corners and the 20 mismatch samples, which the locked rows ask for,
 still need about 57 minutes of 8 cores by themselves, so the 30-minute aim stays missed and is
 listed in ``signoff/pending``.
+
+``signoff run`` starts the runs in the order of the rows that use them, the specification's rows
+first, on a pool of one worker a core, and counts a ramp run as one core although it holds four
+decks at once. The order of the ``[[bench]]`` entries and their ``minutes``, which is only a
+time-out, set nothing. The specification's rows already start power, the four ramp corners and
+the mismatch samples first. The project's rows now list the converter benches (``overrange``,
+``th``, ``motion``, ``core``) ahead of the short block decks, so that their runs no longer start
+last.
+
+Simulator settings against trtol 1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every transient deck of the command benches takes its control lines and its tran line from
+``spice_settings`` and ``tran_line`` in ``scripts/damfi/bench.tcl``, by its kind (ramp,
+overrange, motion, power, mismatch, settle, th, sweep, ring). Each kind carries its own trtol,
+largest step and strobe marks, and every kind stays at trtol 1 until a comparison on the final
+cells reads every code and figure unchanged at every corner. ``make tolerance`` runs the benches
+once with ``DAMFI_SPICE_SETTINGS`` at trtol 1 and once for each candidate, which then replaces the
+settings of every kind. It compares every line of the code files (``ramp_codes.txt``, the
+``*_codes.txt`` of the other converter benches and ``mismatch_decisions.txt``, which holds each
+fine comparator's decision on every level), every printed figure, and the Newton iterations and
+time points that ``rusage all`` prints at the end of each deck. The comparator decks that the
+model copies from ``benches/cmp_fine.sp`` and ``benches/cmp_coarse.sp`` keep their own settings
+(ngspice's default trtol of 7) and only report their counts.
+
+The candidates are these:
+
+- ``trtol3``: trtol 3;
+- ``trtol7``: trtol 7;
+- ``trtol7_step1n``, ``trtol7_step2n``: trtol 7 with a largest step of 1 or 2 ns, used only where it
+  is shorter than the deck's own. Without a largest step ngspice takes the print step or a
+  fiftieth of the run, whichever is smaller, which is 5 ns in the converter, mismatch and ring
+  decks and 0.2 ns in the T/H deck;
+- ``trtol7_marks``: trtol 7 with a source on a node of its own whose PWL corners lie every 2 ns
+  from each rising CLK edge to 60 ns after it. ngspice places a time point on every corner and
+  restarts with a short step after it, so no step crosses a strobe edge, which the clock
+  generator makes and which is therefore no breakpoint.
+
+PILOT_TABLE

@@ -34,7 +34,7 @@ set candidates [dict create \
     trtol7_step2n {trtol 7 max_step 2e-9} \
     trtol7_marks [list trtol 7 mark_offsets $marks]]
 
-set options [dict create -benches {} -corners {} -candidates {trtol3 trtol7_step2n} -jobs 8 -samples 4]
+set options [dict create -benches {} -corners {} -candidates {trtol3 trtol7_marks} -jobs 8 -samples 4]
 if {[llength $argv] % 2} {
     puts stderr "usage: tclsh scripts/tolerance.tcl ?-benches LIST? ?-corners LIST? ?-candidates LIST? ?-jobs N? ?-samples N?"
     exit 2
