@@ -63,10 +63,13 @@ test worst-change-2 {the same in the other order} -body {
 test worst-change-3 {a sign change from zero counts in full} -body {
     damfi::worst_change {{a 0 -0.5} {b 4.0 3.0}}
 } -result {a 0 -0.5}
-test worst-change-4 {no change gives an empty list} -body {
+test worst-change-4 {whole numbers weigh as reals} -body {
+    damfi::worst_change {{motion_near_lsb 0.2458 0.2067} {code_error_lsb 1 17}}
+} -result {code_error_lsb 1 17}
+test worst-change-5 {no change gives an empty list} -body {
     damfi::worst_change {}
 } -result {}
-test worst-change-5 {a garbled value fails} -body {
+test worst-change-6 {a garbled value fails} -body {
     damfi::worst_change {{a 1.0 x}}
 } -returnCodes error -match glob -result {*is not numeric}
 

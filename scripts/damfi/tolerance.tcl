@@ -189,8 +189,8 @@ proc ::damfi::worst_change {changes} {
         if {![string is double -strict $value] || ![string is double -strict $other]} {
             error "change of $name from '$value' to '$other' is not numeric"
         }
-        set scale [expr {max(abs($value), abs($other))}]
-        set size [expr {$scale == 0 ? 0.0 : abs($other - $value) / $scale}]
+        set scale [expr {max(abs(double($value)), abs(double($other)))}]
+        set size [expr {$scale == 0 ? 0.0 : abs(double($other) - $value) / $scale}]
         if {$size > $largest} {
             set largest $size
             set worst $change
