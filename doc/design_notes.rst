@@ -576,4 +576,169 @@ The candidates are these:
   restarts with a short step after it, so no step crosses a strobe edge, which the clock
   generator makes and which is therefore no breakpoint.
 
-PILOT_TABLE
+The pilot ran on the design of commit 9d60ff8 (extracted core, schematic blocks) with the
+benches of commit 64a095a, on 2026-12-21, through ``make tolerance`` with ``SAMPLES=2``. Every
+count is the sum over the decks of one run. The last column gives the figure of the bench's row
+where it moved. In ``motion`` the other printed figures moved with it, and in ``core`` none of
+the six moved except where named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Setting
+     - Newton iterations
+     - Time points
+     - Against trtol 1
+     - Differences from trtol 1
+   * - ``motion``, tt
+     - trtol1
+     - 26,617
+     - 5,501
+     - 1
+     - reference: codes 4 5 5 6 13 13 14 14, ``motion_lsb`` 0.2520
+   * -
+     - trtol3
+     - 18,212
+     - 3,110
+     - 0.68
+     - codes same; ``motion_lsb`` 0.2578
+   * -
+     - trtol7
+     - 14,403
+     - 2,318
+     - 0.54
+     - 2 codes wrong (29 for 13, 30 for 14); ``motion_lsb`` 0.2375
+   * -
+     - trtol7_step2n
+     - 16,826
+     - 3,706
+     - 0.63
+     - codes same; ``motion_lsb`` 0.2383
+   * -
+     - trtol7_marks
+     - 15,574
+     - 3,703
+     - 0.59
+     - codes same; ``motion_lsb`` 0.2380
+   * - ``motion``, ff_hot
+     - trtol1
+     - 24,215
+     - 5,402
+     - 1
+     - reference: ``motion_lsb`` 1.2800
+   * -
+     - trtol3
+     - 16,868
+     - 3,207
+     - 0.70
+     - codes same; ``motion_lsb`` 1.2518
+   * -
+     - trtol7
+     - 12,552
+     - 2,312
+     - 0.52
+     - 4 codes wrong (0 with OVR for 4 and 5, 63 with OVR for 13, 30 for 14)
+   * -
+     - trtol7_step2n
+     - 15,627
+     - 3,712
+     - 0.65
+     - codes same; ``motion_lsb`` 1.2576
+   * -
+     - trtol7_marks
+     - 14,187
+     - 3,611
+     - 0.59
+     - codes same; ``motion_lsb`` 1.2599
+   * - ``th``, tt
+     - trtol1
+     - 29,619
+     - 10,952
+     - 1
+     - reference: ``pedestal_change_lsb`` 0.0993
+   * -
+     - trtol3
+     - 27,950
+     - 10,347
+     - 0.94
+     - ``pedestal_change_lsb`` 0.1005
+   * -
+     - trtol7, trtol7_step2n
+     - 27,050
+     - 10,134
+     - 0.91
+     - ``pedestal_change_lsb`` 0.1108
+   * -
+     - trtol7_marks
+     - 26,036
+     - 10,515
+     - 0.88
+     - ``pedestal_change_lsb`` 0.1109, ``tau_change_ns`` 1.496 for 1.490
+   * - ``core``, tt
+     - trtol1
+     - 25,157
+     - 10,925
+     - 1
+     - reference
+   * -
+     - trtol3
+     - 25,254
+     - 10,920
+     - 1.00
+     - none
+   * -
+     - trtol7, trtol7_marks
+     - 25,677
+     - 10,917
+     - 1.02
+     - none
+   * -
+     - trtol7_step2n
+     - 161,342
+     - 79,092
+     - 6.41
+     - ``ring_tau_ns`` 41.73 for 41.68
+   * - ``mismatch``, tt, seeds 1 and 2
+     - trtol1
+     - 217,561
+     - 52,385
+     - 1
+     - reference: ``fine_rms_lsb`` 0.2729 and 0.3223
+   * -
+     - trtol3
+     - 133,766
+     - 30,231
+     - 0.61
+     - none
+   * -
+     - trtol7
+     - 89,705
+     - 19,837
+     - 0.41
+     - 3 of 1,168 fine decisions (comparators 6 and 7 at 35.25 LSB on seed 1, comparator 0 at 24.25 LSB on seed 2); figures same
+   * -
+     - trtol7_marks
+     - 134,160
+     - 36,581
+     - 0.62
+     - none
+
+- Plain trtol 7 read codes 16 to 50 off in the converter deck, with OVR raised, and turned 3
+  fine decisions in the mismatch deck, as in Wrong decisions from the time step. The strobe
+  marks, a 2 ns largest step and trtol 3 each kept every code at both corners, at 0.59, 0.64 and
+  0.69 of the iterations.
+- Figures read from waveforms moved with every candidate. The motion figure moved by 2 to 6 %,
+  at tt to either side of its 0.25 LSB limit, and the T/H pedestal change rose from 0.0993 to
+  0.1005 LSB at trtol 3 and to 0.111 LSB at trtol 7, over its 0.1 LSB limit. On this evidence
+  ``motion`` and ``th`` keep trtol 1.
+- The decks of the ``core`` bench are bound by their steps (25 ns in the sweep, 5 ns in the ring
+  deck), so the tolerance saves nothing there. A 2 ns largest step for every deck made that bench
+  6.4 times dearer, so a largest step suits the converter decks alone.
+- In the mismatch deck trtol 3 and the marks each took 38 % fewer iterations with every decision
+  unchanged.
+
+The full comparison is run on the new fine comparator with the two candidates that kept every
+code and decision, which are the target's default: ``make tolerance -j 8``. By the single-run
+times above it needs about 360 core-minutes at trtol 1 and about 250 for each candidate, about
+860 in all, or close to two hours on 8 cores.
