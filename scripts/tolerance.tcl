@@ -112,9 +112,19 @@ foreach pair $pairs {
 # SCHEDULE
 # Runs start in queue order while their ngspice runs fit in the cores. signoff sim exits with 1
 # where a row is missed as well as where a run fails, so the comparison judges a run by its
-# outputs. A run that ended with 0 or 1 under the same settings is kept from an earlier call.
+# outputs. A run that ended with 0 or 1 under the same settings, commit and sample count is kept
+# from an earlier call; with uncommitted changes nothing is kept.
+if {[catch {exec git rev-parse HEAD} commit] || [catch {exec git status --porcelain --untracked-files=no} changes]} {
+    set commit unknown
+} elseif {$changes ne ""} {
+    set commit "$commit with changes [clock milliseconds]"
+}
 proc run_name {setting bench corner} {
     return build/tolerance/$setting/$bench.$corner
+}
+
+proc stamp {settings} {
+    return "$settings\ncommit $::commit samples $::samples"
 }
 
 proc finished {folder settings} {
@@ -127,7 +137,7 @@ proc finished {folder settings} {
     set handle [open $folder.settings r]
     set used [string trim [read $handle]]
     close $handle
-    expr {$code in {0 1} && $used eq $settings}
+    expr {$code in {0 1} && $used eq [stamp $settings] && $::commit ne "unknown"}
 }
 
 set running {}
@@ -149,7 +159,7 @@ while {[llength $queue] > 0 || [llength $running] > 0} {
         file mkdir [file dirname $folder]
         file delete -force $folder.rc
         set handle [open $folder.settings w]
-        puts $handle $value
+        puts $handle [stamp $value]
         close $handle
         set command [list signoff sim signoff/damfi.toml $bench --corner $corner --out $folder -j $width]
         if {$bench eq "mismatch"} {

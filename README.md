@@ -145,7 +145,7 @@ work:
 | `make noise` | the input-referred noise estimate from `.noise` at typical |
 | `make layout` | draws the core into `build/layout/` and redraws its picture |
 | `make crossed` | each block's shortest bench at the crossed corners of `signoff/crossed/damfi_crossed.toml` (outside CI, results in `doc/design_notes.rst`) |
-| `make tolerance` | each converter and core bench at trtol 1 and at candidate simulator settings, into `build/tolerance/`, with every code and figure that differs and the Newton iterations and time points of each run (`build/tolerance/summary.txt`); BENCHES, CORNERS, CANDIDATES and SAMPLES narrow it, `-j` sets the cores (default 8) |
+| `make tolerance` | each converter and core bench at trtol 1 and at candidate simulator settings, into `build/tolerance/`, with every code and figure that differs and the Newton iterations and time points of each run (`build/tolerance/summary.txt`); BENCHES, CORNERS, CANDIDATES and SAMPLES narrow it, `-j` sets the cores (default 8); a run made at the same commit with the same settings and samples is kept |
 | `make datasheet RUN=name` | the datasheet's plots and table from the last `make test`; needs gnuplot (`apt-get install gnuplot-nox`) |
 
 The project needs these tools on the path: ngspice (with XSPICE and the ivlng co-simulation
