@@ -186,6 +186,78 @@ and, where named, at ss_cold and ff_hot.
   pair read 0.74 mV but slowed the ring (see Ladder), and 1 MOhm loads read 0.89 mV. Cascodes on
   the pair cut the input motion at ff_hot only from 1.28 to 1.07 LSB, and were left out.
 
+Temperature coefficient of the preamplifier loads
+-------------------------------------------------
+
+The benches load the kit's combined models, where the body of res_xhigh_po is a resistor whose
+value is an expression of its own voltage, and its tc1, tc2 and tnom sit on the model card
+(``resbody``: tc1 = -1.47e-3 - 5e-7 R_sheet, tc2 = 2.7e-6, tnom = 25 C). ngspice turns such a
+resistor into a behavioural source and drops the card's coefficients. A deck of one
+res_xhigh_po_0p69 of L 480 um read 1.7413 MOhm at both -40 and 25 C with the ss_cold models, and
+1.2871 MOhm at both 105 and 25 C with the ff_hot models. res_high_po, a plain resistor on its card,
+kept its coefficient (-2.7 % at -40 C, +4.8 % at 105 C). The card gives the loads of the fine
+comparator's preamplifier +18 % at ss_cold (R_sheet 2300 ohm/sq) and -17 % at ff_hot (1700
+ohm/sq). The older model in libs.ref, with tc1 -1.47e-3 alone, would give +11 % and -10 %.
+
+We measured what that hides with a copy of the kit's subcircuit that writes 1 + tc1 (T - 25) +
+tc2 (T - 25)^2 into the body's expression through ``temper``. It matched the card's values within
+0.01 % at -40, 25 and 105 C. Both loads of ``damfi_cmp_fine`` used the copy, and everything else
+stayed at commit 9d60ff8. ``cmp_fine`` is the schematic comparator on its ring load, and ``motion``
+is the whole converter on the extracted core with the schematic comparators. Both ran without
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold, as simulated
+     - ss_cold, with coefficient
+     - ff_hot, as simulated
+     - ff_hot, with coefficient
+   * - kickback (``cmp_fine``)
+     - 0.0128 mV
+     - 0.0135 mV
+     - 0.490 mV
+     - 0.372 mV
+   * - decision time (``cmp_fine``)
+     - 5.712 ns
+     - 5.704 ns
+     - 3.628 ns
+     - 3.646 ns
+   * - energy (``cmp_fine``)
+     - 0.419 pJ
+     - 0.413 pJ
+     - 1.126 pJ
+     - 1.137 pJ
+   * - offset without mismatch (``cmp_fine``)
+     - 0.0004 mV
+     - -0.0004 mV
+     - -0.0001 mV
+     - 0.0001 mV
+   * - input motion (``motion``)
+     - 0.188 LSB
+     - 0.208 LSB
+     - 1.280 LSB
+     - 1.017 LSB
+   * - codes (``motion``)
+     - 4 5 5 6 12 13 13 14
+     - 4 5 5 6 12 13 13 14
+     - 4 4 5 5 13 13 14 14
+     - 4 4 5 5 13 13 14 14
+
+At ff_hot the kickback moves by 0.12 mV and the input motion by 0.26 LSB, more than a tenth of
+their limits (0.45 mV and 0.25 LSB). In both the constant load is the pessimistic case, because
+the lower load at 105 C holds the preamplifier outputs more firmly against the latch's kick. The
+offset without mismatch, the decision time and the codes hardly move.
+
+A load that keeps its coefficient in ngspice is res_high_po. At 325 ohm/sq, 1.5 MOhm takes W 0.35
+um and L 1519 um, 532 um2 of body against 331 um2 for res_xhigh_po_0p69 at L 480 um, so the 16
+loads of the eight comparators grow by about 3200 um2 of body and carry 1.6 times the parasitic
+capacitance. Its own coefficient is small (+0.51e-3 per K), so the preamplifier gain would then
+vary less with temperature. The loads are still res_xhigh_po, so at ff_hot the readings of
+``fine_comparator_kickback`` and ``fine_input_motion`` are about a quarter above what the kit's
+coefficient gives.
+
 Bias and extension current
 --------------------------
 
