@@ -407,6 +407,66 @@ ran past the regeneration of the latch and settled it either way. With trtol at 
 that ngspice takes once an XSPICE device is present, the same 80 decisions came out right. Every
 transient of the project now sets it.
 
+We traced the wrong decisions at trtol 7 (``option trtol=7`` with ``set xtrtol=7``) in the first
+ramp segment cut to 8 periods (two warm-up samples and six read), at tt on the extracted core of
+commit 9d60ff8, with the coarse comparators and the clock generator saved. At trtol 1 it read
+0 0 1 1 2 2 in 19,940 Newton iterations. At trtol 7 it read 0 0 1 1 34 0 with OVR on the last
+sample in 9,998. The low range comparator (``xrl``) decided wrong at the second and the last of
+its nine strobes, and another coarse decision, not traced, set bit 5 of the fifth sample.
+
+- Both wrong decisions came after one time step of 3.2 or 3.9 ns across the comparator's own
+  strobe edge (``strobe_b``), where trtol 1 takes 0.04 to 0.05 ns. At trtol 7 a step of 1.4 to
+  3.9 ns crossed that edge at every strobe but the first, and in the trials below every wrong
+  decision came after a step of 1.4 ns or more. The last step ran from 4023.3 to
+  4027.15 ns, across the end of the fine strobe, the coarse strobe edge and most of the
+  integration. At its end the latch nodes already stood at 0.30 and 0.26 V, with xp ahead
+  although VH was 80 mV above tap -4, and the latch regenerated from there. In two of the trials
+  below a 3.65 ns step held the whole regeneration of the first strobe, and the latch crossed
+  mid-supply 0.12 to 0.16 ns after the edge that linear interpolation places inside the step.
+  A decision that fast is a sign of such a step.
+- The negative tail voltage is trapezoidal ringing. At the end of a coarse strobe, steps of 0.4
+  to 1 ns are much longer than the time constants of the reset nodes (about 0.1 ns), so
+  ``coarse_strobe``, ``strobe_b``, sp, sn, xp and xn alternate in sign from one step to the next
+  (``coarse_strobe`` 0.32, -0.13, 0.09, -0.03 V), and the tail overshot to -0.20 and -0.28 V. Once
+  the tail is below the gates, the tail device and the pair are both off, so the error stays
+  until the next strobe. The tail then starts an integration from 0.22 V, where trtol 1 has
+  0.87 V.
+
+The edges themselves are ordinary. At tt (trtol 1) the coarse strobe rises in 0.56 ns and falls
+in 0.44 ns (10 to 90 %), against 0.42 ns for both edges of the fine strobe and 0.8 ns for CLK.
+The fastest edges are inside the comparators, 0.13 to 0.15 ns on the range comparator's
+``strobe_b`` and 0.09 to 0.14 ns on the reset latch nodes. Three small changes to the cells were
+tried on the same deck at trtol 7, and none decided right:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Codes
+     - Wrong range decisions of 9
+   * - none
+     - 0 0 1 1 34 0, OVR on the last
+     - 2
+   * - tail pulled to VSS in reset (nfet W 0.42 um, L 0.15 um)
+     - 0 0 1 1 2 0, OVR on the second and last
+     - 2
+   * - coarse strobe driver at W 0.42 um (a quarter of its pull-up)
+     - 0 0 0 1 2 2, OVR on the first and third
+     - 4
+   * - range comparator's strobe inverter at L 0.5 um
+     - 0 0 1 1 2 0, OVR on the last
+     - 1
+   * - all three
+     - 0 0 0 0 0 2, OVR on the third to fifth
+     - 3
+
+A defined tail removes the negative node but not the long step, so the cells stay as they are.
+With Gear integration at trtol 7 (13,918 iterations) the tail stayed at 0.74 V or more and the
+codes were right, but one warm-up decision still went wrong after a 2 ns step. A largest step of
+1 ns at trtol 7 (16,608 iterations) decided all nine right, with steps of 0.7 to 0.8 ns across
+the strobe, although the tail still started five integrations at -0.04 to 0.31 V. The converter
+decks therefore stay at trtol 1.
+
 Fine transitions at ss_hot
 --------------------------
 
