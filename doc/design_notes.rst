@@ -251,10 +251,12 @@ the lower load at 105 C holds the preamplifier outputs more firmly against the l
 offset without mismatch, the decision time and the codes hardly move.
 
 A load that keeps its coefficient in ngspice is res_high_po. At 325 ohm/sq, 1.5 MOhm takes W 0.35
-um and L 1519 um, 532 um2 of body against 331 um2 for res_xhigh_po_0p69 at L 480 um, so the 16
-loads of the eight comparators grow by about 3200 um2 of body and carry 1.6 times the parasitic
-capacitance. Its own coefficient is small (+0.51e-3 per K), so the preamplifier gain would then
-vary less with temperature. The loads are still res_xhigh_po, so at ff_hot the readings of
+um and L 1519 um (1.512 MOhm at tt against 1.514 MOhm, -2.9 % at -40 C and +4.7 % at 105 C).
+Drawn by the kit's generator as eight segments, it covers 6.2 um by 190 um (1170 um2) against
+8.9 um by 62.7 um (557 um2) for res_xhigh_po_0p69 at L 480 um, so the 16 loads of the eight
+comparators would grow by about 9800 um2 and carry 1.6 times the parasitic capacitance. Its own
+coefficient is small (+0.51e-3 per K), so the preamplifier gain would then vary less with
+temperature. The loads are still res_xhigh_po, so at ff_hot the readings of
 ``fine_comparator_kickback`` and ``fine_input_motion`` are about a quarter above what the kit's
 coefficient gives.
 
