@@ -197,11 +197,12 @@ res_xhigh_po_0p69 of L 480 um read 1.7413 MOhm at both -40 and 25 C with the ss_
 1.2871 MOhm at both 105 and 25 C with the ff_hot models. res_high_po, a plain resistor on its card,
 kept its coefficient (-2.7 % at -40 C, +4.8 % at 105 C). The card gives the loads of the fine
 comparator's preamplifier +18 % at ss_cold (R_sheet 2300 ohm/sq) and -17 % at ff_hot (1700
-ohm/sq). The older model in libs.ref, with tc1 -1.47e-3 alone, would give +11 % and -10 %.
+ohm/sq). The older model in libs.ref carries tc1 -1.47e-3 on the instance line, where ngspice
+keeps it, and gives +11 % at -40 C and -10 % at 105 C against 27 C.
 
 We measured what that hides with a copy of the kit's subcircuit that writes 1 + tc1 (T - 25) +
-tc2 (T - 25)^2 into the body's expression through ``temper``. It matched the card's values within
-0.01 % at -40, 25 and 105 C. Both loads of ``damfi_cmp_fine`` used the copy, and everything else
+tc2 (T - 25)^2 into the body's expression through ``temper``. It read the kit's value at 25 C and
+the card's factor within 0.01 % at -40 and 105 C. Both loads of ``damfi_cmp_fine`` used the copy, and everything else
 stayed at commit 9d60ff8. ``cmp_fine`` is the schematic comparator on its ring load, and ``motion``
 is the whole converter on the extracted core with the schematic comparators. Both ran without
 mismatch.
