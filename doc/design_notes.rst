@@ -186,6 +186,81 @@ and, where named, at ss_cold and ff_hot.
   pair read 0.74 mV but slowed the ring (see Ladder), and 1 MOhm loads read 0.89 mV. Cascodes on
   the pair cut the input motion at ff_hot only from 1.28 to 1.07 LSB, and were left out.
 
+Temperature coefficient of the preamplifier loads
+-------------------------------------------------
+
+The benches load the kit's combined models, where the body of res_xhigh_po is a resistor whose
+value is an expression of its own voltage, and its tc1, tc2 and tnom sit on the model card
+(``resbody``: tc1 = -1.47e-3 - 5e-7 R_sheet, tc2 = 2.7e-6, tnom = 25 C). ngspice turns such a
+resistor into a behavioural source and drops the card's coefficients. A deck of one
+res_xhigh_po_0p69 of L 480 um read 1.7413 MOhm at both -40 and 25 C with the ss_cold models, and
+1.2871 MOhm at both 105 and 25 C with the ff_hot models. res_high_po, a plain resistor on its card,
+kept its coefficient (-2.7 % at -40 C, +4.8 % at 105 C). The card gives the loads of the fine
+comparator's preamplifier +18 % at ss_cold (R_sheet 2300 ohm/sq) and -17 % at ff_hot (1700
+ohm/sq). The older model in libs.ref carries tc1 -1.47e-3 on the instance line, where ngspice
+keeps it, and gives +11 % at -40 C and -10 % at 105 C against 27 C.
+
+We measured what that hides with a copy of the kit's subcircuit that writes 1 + tc1 (T - 25) +
+tc2 (T - 25)^2 into the body's expression through ``temper``. It read the kit's value at 25 C and
+the card's factor within 0.01 % at -40 and 105 C. Both loads of ``damfi_cmp_fine`` used the copy, and everything else
+stayed at commit 9d60ff8. ``cmp_fine`` is the schematic comparator on its ring load, and ``motion``
+is the whole converter on the extracted core with the schematic comparators. Both ran without
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold, as simulated
+     - ss_cold, with coefficient
+     - ff_hot, as simulated
+     - ff_hot, with coefficient
+   * - kickback (``cmp_fine``)
+     - 0.0128 mV
+     - 0.0135 mV
+     - 0.490 mV
+     - 0.372 mV
+   * - decision time (``cmp_fine``)
+     - 5.712 ns
+     - 5.704 ns
+     - 3.628 ns
+     - 3.646 ns
+   * - energy (``cmp_fine``)
+     - 0.419 pJ
+     - 0.413 pJ
+     - 1.126 pJ
+     - 1.137 pJ
+   * - offset without mismatch (``cmp_fine``)
+     - 0.0004 mV
+     - -0.0004 mV
+     - -0.0001 mV
+     - 0.0001 mV
+   * - input motion (``motion``)
+     - 0.188 LSB
+     - 0.208 LSB
+     - 1.280 LSB
+     - 1.017 LSB
+   * - codes (``motion``)
+     - 4 5 5 6 12 13 13 14
+     - 4 5 5 6 12 13 13 14
+     - 4 4 5 5 13 13 14 14
+     - 4 4 5 5 13 13 14 14
+
+At ff_hot the kickback moves by 0.12 mV and the input motion by 0.26 LSB, more than a tenth of
+their limits (0.45 mV and 0.25 LSB). In both the constant load is the pessimistic case, because
+the lower load at 105 C holds the preamplifier outputs more firmly against the latch's kick. The
+offset without mismatch, the decision time and the codes hardly move.
+
+A load that keeps its coefficient in ngspice is res_high_po. At 325 ohm/sq, 1.5 MOhm takes W 0.35
+um and L 1519 um (1.512 MOhm at tt against 1.514 MOhm, -2.9 % at -40 C and +4.7 % at 105 C).
+Drawn by the kit's generator as eight segments, it covers 6.2 um by 190 um (1170 um2) against
+8.9 um by 62.7 um (557 um2) for res_xhigh_po_0p69 at L 480 um, so the 16 loads of the eight
+comparators would grow by about 9800 um2 and carry 1.6 times the parasitic capacitance. Its own
+coefficient is small (+0.51e-3 per K), so the preamplifier gain would then vary less with
+temperature. The loads are still res_xhigh_po, so at ff_hot the readings of
+``fine_comparator_kickback`` and ``fine_input_motion`` are about a quarter above what the kit's
+coefficient gives.
+
 Bias and extension current
 --------------------------
 
@@ -334,6 +409,66 @@ with a finer time step. trtol had been raised from 1 to 7 to save time, and the 
 ran past the regeneration of the latch and settled it either way. With trtol at 1, the value
 that ngspice takes once an XSPICE device is present, the same 80 decisions came out right. Every
 transient of the project now sets it.
+
+We traced the wrong decisions at trtol 7 (``option trtol=7`` with ``set xtrtol=7``) in the first
+ramp segment cut to 8 periods (two warm-up samples and six read), at tt on the extracted core of
+commit 9d60ff8, with the coarse comparators and the clock generator saved. At trtol 1 it read
+0 0 1 1 2 2 in 19,940 Newton iterations. At trtol 7 it read 0 0 1 1 34 0 with OVR on the last
+sample in 9,998. The low range comparator (``xrl``) decided wrong at the second and the last of
+its nine strobes, and another coarse decision, not traced, set bit 5 of the fifth sample.
+
+- Both wrong decisions came after one time step of 3.2 or 3.9 ns across the comparator's own
+  strobe edge (``strobe_b``), where trtol 1 takes 0.04 to 0.05 ns. At trtol 7 a step of 1.4 to
+  3.9 ns crossed that edge at every strobe but the first, and in the trials below every wrong
+  decision came after a step of 1.4 ns or more. The last step ran from 4023.3 to
+  4027.15 ns, across the end of the fine strobe, the coarse strobe edge and most of the
+  integration. At its end the latch nodes already stood at 0.30 and 0.26 V, with xp ahead
+  although VH was 80 mV above tap -4, and the latch regenerated from there. In two of the trials
+  below a 3.65 ns step held the whole regeneration of the first strobe, and the latch crossed
+  mid-supply 0.12 to 0.16 ns after the edge that linear interpolation places inside the step.
+  A decision that fast is a sign of such a step.
+- The negative tail voltage is trapezoidal ringing. At the end of a coarse strobe, steps of 0.4
+  to 1 ns are much longer than the time constants of the reset nodes (about 0.1 ns), so
+  ``coarse_strobe``, ``strobe_b``, sp, sn, xp and xn alternate in sign from one step to the next
+  (``coarse_strobe`` 0.32, -0.13, 0.09, -0.03 V), and the tail overshot to -0.20 and -0.28 V. Once
+  the tail is below the gates, the tail device and the pair are both off, so the error stays
+  until the next strobe. The tail then starts an integration from 0.22 V, where trtol 1 has
+  0.87 V.
+
+The edges themselves are ordinary. At tt (trtol 1) the coarse strobe rises in 0.56 ns and falls
+in 0.44 ns (10 to 90 %), against 0.42 ns for both edges of the fine strobe and 0.8 ns for CLK.
+The fastest edges are inside the comparators, 0.13 to 0.15 ns on the range comparator's
+``strobe_b`` and 0.09 to 0.14 ns on the reset latch nodes. Three small changes to the cells were
+tried on the same deck at trtol 7, and none decided right:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Codes
+     - Wrong range decisions of 9
+   * - none
+     - 0 0 1 1 34 0, OVR on the last
+     - 2
+   * - tail pulled to VSS in reset (nfet W 0.42 um, L 0.15 um)
+     - 0 0 1 1 2 0, OVR on the second and last
+     - 2
+   * - coarse strobe driver at W 0.42 um (a quarter of its pull-up)
+     - 0 0 0 1 2 2, OVR on the first and third
+     - 4
+   * - range comparator's strobe inverter at L 0.5 um
+     - 0 0 1 1 2 0, OVR on the last
+     - 1
+   * - all three
+     - 0 0 0 0 0 2, OVR on the third to fifth
+     - 3
+
+A defined tail removes the negative node but not the long step, so the cells stay as they are.
+With Gear integration at trtol 7 (13,918 iterations) the tail stayed at 0.74 V or more and the
+codes were right, but one warm-up decision still went wrong after a 2 ns step. A largest step of
+1 ns at trtol 7 (16,608 iterations) decided all nine right, with steps of 0.7 to 0.8 ns across
+the strobe, although the tail still started five integrations at -0.04 to 0.31 V. The converter
+decks therefore stay at trtol 1.
 
 Fine transitions at ss_hot
 --------------------------
