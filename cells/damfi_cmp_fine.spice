@@ -11,13 +11,39 @@ xpn ap inn ptail vss sky130_fd_pr__nfet_01v8 w=20 l=1.5 ad=5.8 as=5.8 pd=40.58 p
 xrp ap vdd vss sky130_fd_pr__res_xhigh_po_0p69 l=480 ; about 1.5 MOhm, gain near 5
 xrn an vdd vss sky130_fd_pr__res_xhigh_po_0p69 l=480 ; about 1.5 MOhm, gain near 5
 
+* ISOLATION SWITCHES
+* The switches open on the strobe and the latch tail turns on about a nanosecond later, so
+* the latch decides on the charge held on its own gates. Its source falls to VSS as it
+* regenerates and pulls those gates down by 0.6 to 1.1 V, which the preamplifier outputs
+* never see. The switches close only after the tail has turned off again.
+xswp ap open gp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, little charge to inject
+xswn an open gn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, little charge to inject
+
+* STROBE TIMING
+* clock drives the latch tail. It rises after open, through the slow pull-up of xd2p, and
+* falls with the strobe. open falls only once late_b has risen behind clock.
+xd1p early_b strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; light strobe load
+xd1n early_b strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; light strobe load
+xd2p early early_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow rise delays the tail
+xd2n early early_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; fast fall ends the tail with the strobe
+xd3p clock_b early vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xd3n clock_b early vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xd4p clock clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives the tail and xd5
+xd4n clock clock_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives the tail and xd5
+xd5p late_b clock vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow, holds open after the tail
+xd5n late_b clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; slow, holds open after the tail
+xo1p open early_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NAND pull-up
+xo2p open late_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NAND pull-up
+xo1n open early_b omid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NAND pull-down
+xo2n omid late_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NAND pull-down
+
 * LATCH TAIL AND INPUT PAIR
 * The tail is kept weak so the pair integrates near weak inversion, which raises its gain
 * over the latch offset. Reset devices and output buffers are long because their own
 * mismatch reached the input through the reset release and the load on xp and xn.
-xtail tail strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; moderate current, pair near weak inversion
-xinp sp ap tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset divided by the preamplifier gain
-xinn sn an tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset divided by the preamplifier gain
+xtail tail clock vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; moderate current, pair near weak inversion
+xinp sp gp tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset divided by the preamplifier gain
+xinn sn gn tail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; offset divided by the preamplifier gain
 
 * REGENERATIVE LATCH
 xlatp xp xn sp vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; long for matching
