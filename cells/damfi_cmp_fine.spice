@@ -12,9 +12,9 @@ xrp ap vdd vss sky130_fd_pr__res_xhigh_po_0p69 l=480 ; about 1.5 MOhm, gain near
 xrn an vdd vss sky130_fd_pr__res_xhigh_po_0p69 l=480 ; about 1.5 MOhm, gain near 5
 
 * ISOLATION SWITCHES
-* The switches open on the strobe and the latch tail turns on about a nanosecond later, so
+* The switches open on the strobe and the latch tail turns on 0.5 to 1 ns later, so
 * the latch decides on the charge held on its own gates. Its source falls to VSS as it
-* regenerates and pulls those gates down by 0.6 to 1.1 V, which the preamplifier outputs
+* regenerates and pulls those gates down by about 1 V, which the preamplifier outputs
 * never see. The switches close only after the tail has turned off again.
 xswp ap open gp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, little charge to inject
 xswn an open gn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, little charge to inject

@@ -185,6 +185,38 @@ and, where named, at ss_cold and ff_hot.
   The bias block has a supply of its own on that bench, so its current is not counted. A 60 um2
   pair read 0.74 mV but slowed the ring (see Ladder), and 1 MOhm loads read 0.89 mV. Cascodes on
   the pair cut the input motion at ff_hot only from 1.28 to 1.07 LSB, and were left out.
+- At ff_hot the latch pair still kicked the ring through the preamplifier. As the latch tail
+  turned on, its gate capacitance pulled the 1.5 MOhm preamplifier outputs from 1.73 to 1.01 V
+  within 5 ns, and with the preamplifier's source at 0.92 V its pair was left with about 0.08 V
+  of drain-source voltage. The ring's common mode fell by 15 to 27 mV and the comparator inputs
+  moved by 1.28 LSB-equivalents (``motion`` bench), with 0.49 mV of kickback. The latch gates
+  are now isolated by a minimum pfet switch on each side, which opens on the strobe. A local
+  clock turns the latch tail on 0.5 to 1 ns later and off with the strobe, and the switches close
+  only after the tail is off, so the latch decides on the charge held on its own gates. The reset
+  devices stay on the strobe. On the ``cmp_fine`` bench (schematic, commit fd95533) the kickback
+  is below 0.0001 mV at all four corners, the decision takes 8.1, 14.2, 17.0 and 7.0 ns at tt,
+  ss_cold, ss_hot and ff_hot, and the energy is 0.615 pJ at tt (from 0.608). The ``motion``
+  bench on the extracted core reads 0.009, 0.0053, 0.0074 and 0.0172 LSB (from 0.252, 0.188,
+  0.278 and 1.28). In the converter the latches regenerate within 10.2, 25.9, 21.3 and 9.2 ns
+  of strobes 25, 35.6, 35.2 and 19.3 ns long. ``ring_time_constant`` reads 45.78 ns at ss_cold
+  (from 45.84), since the ring sees the same preamplifier pair. The ramp at ff_hot on the
+  extracted core reads 27 of 128 samples one code off (from 28), within 1 LSB and with no
+  decrease, and the model agrees on 96.09 % of them (from 95.3). Those 27 lie in runs of
+  whole folds (one low from code 4 to 12, one high from 17 to 29, 49 to 61 and 81 to 93), so
+  they come from static thresholds, not from the kick.
+- When the switches close, the latch gates have not yet returned to their level before the
+  strobe, because the latch's common source recovers slowly after reset. The preamplifier
+  outputs then dip by about 0.23 V at ff_hot and the ring's common mode by 2.8 mV, shortly
+  before the T/H tracks again. The preamplifier stays in saturation, and both have recovered
+  within 70 ns, long before the next hold edge.
+- The offset over 20 samples reads 0.93 mV with the switches (0.81 before). Added devices change
+  every mismatch draw, so the two figures do not compare sample by sample. On the same 20 draws
+  the preamplifier alone gives 0.90 mV (0.82 mV from its pair, 0.05 mV from its loads) and the
+  latch and switches 0.33 mV, so the row rests on the 30 um2 pair.
+- A MOS capacitor of about 20 fF on each latch gate (W 2 um, L 1.2 um) kept the gates stiffer
+  while the tail pulled them down, and cut the decision at tt from 8.1 to 5.0 ns on a single
+  ``cmp_fine`` deck. It raised the energy to 0.656 pJ and slows the preamplifier's tracking by
+  the same capacitance, so it was left out.
 
 Bias and extension current
 --------------------------
