@@ -203,7 +203,9 @@ and, where named, at ss_cold and ff_hot.
   extracted core reads 27 of 128 samples one code off (from 28), within 1 LSB and with no
   decrease, and the model agrees on 96.09 % of them (from 95.3). Those 27 lie in runs of
   whole folds (one low from code 4 to 12, one high from 17 to 29, 49 to 61 and 81 to 93), so
-  they come from static thresholds, not from the kick.
+  they come from static thresholds, not from the kick. The converter draws 139.53 uW at tt
+  (from 140.08), and two samples of the ``mismatch`` bench at tt read 0.27 and 0.35 LSB of
+  fine threshold sigma (mean 0.31).
 - When the switches close, the latch gates have not yet returned to their level before the
   strobe, because the latch's common source recovers slowly after reset. The preamplifier
   outputs then dip by about 0.23 V at ff_hot and the ring's common mode by 2.8 mV, shortly
