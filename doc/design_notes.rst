@@ -291,9 +291,52 @@ Drawn by the kit's generator as eight segments, it covers 6.2 um by 190 um (1170
 8.9 um by 62.7 um (557 um2) for res_xhigh_po_0p69 at L 480 um, so the 16 loads of the eight
 comparators would grow by about 9800 um2 and carry 1.6 times the parasitic capacitance. Its own
 coefficient is small (+0.51e-3 per K), so the preamplifier gain would then vary less with
-temperature. The loads are still res_xhigh_po, so at ff_hot the readings of
-``fine_comparator_kickback`` and ``fine_input_motion`` are about a quarter above what the kit's
-coefficient gives.
+temperature.
+
+The same what-if was repeated on the comparator whose latch is isolated from the preamplifier
+(commit 51bd388, same benches, corners and netlists, no mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold, as simulated
+     - ss_cold, with coefficient
+     - ff_hot, as simulated
+     - ff_hot, with coefficient
+   * - kickback (``cmp_fine``)
+     - 0.00004 mV
+     - 0.00006 mV
+     - 0.00006 mV
+     - 0.00005 mV
+   * - decision time (``cmp_fine``)
+     - 14.22 ns
+     - 14.70 ns
+     - 6.99 ns
+     - 6.70 ns
+   * - energy (``cmp_fine``)
+     - 0.419 pJ
+     - 0.416 pJ
+     - 1.260 pJ
+     - 1.261 pJ
+   * - offset without mismatch (``cmp_fine``)
+     - -0.0001 mV
+     - 0.0001 mV
+     - 0.0001 mV
+     - -0.0001 mV
+   * - input motion (``motion``)
+     - 0.0053 LSB
+     - 0.0063 LSB
+     - 0.0172 LSB
+     - 0.0164 LSB
+   * - codes (``motion``)
+     - 4 5 5 6 12 13 13 14
+     - 4 5 5 6 12 13 13 14
+     - 4 4 5 5 13 13 14 14
+     - 4 4 5 5 13 13 14 14
+
+No figure moves by a tenth of its limit now, because the latch no longer pulls on the
+preamplifier outputs while it decides, so the loads stay res_xhigh_po.
 
 Bias and extension current
 --------------------------

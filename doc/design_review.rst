@@ -150,9 +150,9 @@ or run that covers it now.
        falling half (2 LSB), because kickback moved the fine comparator inputs during the slow
        decision, and the coarse strobe kicked VH in the same window.
      - The coarse and range comparators strobe on their own phase after the fine decisions,
-       and each fine comparator has a static preamplifier ahead of its latch (case 22). The
-       ramp reads within 1 LSB at every corner on the extracted core. The input motion is 0.19
-       to 0.28 LSB at tt, ss_cold and ss_hot and 1.28 LSB at ff_hot (pending).
+       and each fine comparator has a static preamplifier ahead of its latch (case 22), whose
+       outputs are cut off from the latch while it decides (case 31). The ramp reads within
+       1 LSB at every corner on the extracted core.
      - ``ramp_error`` at every corner; ``motion`` bench row at every corner.
    * - 13
      - major
@@ -318,7 +318,10 @@ run that covers it, or say plainly that it is still open.
        latches regenerate, and the neighbour's kick is 0.49 mV: the latch pair's gate pulls the
        1.5 MOhm preamplifier outputs down by 0.6 to 0.7 V and takes the preamplifier pair out of
        saturation.
-     - FIX31
+     - A minimum pfet switch on each side between the preamplifier outputs and the latch
+       gates opens as the strobe rises, a local clock turns the latch tail on 0.5 to 1 ns
+       later, and the switches close only after the tail is off, so the latch decides on the
+       charge held on its own gates. The preamplifier pair and the ring load are unchanged.
      - ``fine_input_motion`` and ``fine_comparator_kickback`` at every corner; ``ramp`` and
        ``model_ramp_match`` at ff_hot.
    * - 32

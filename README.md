@@ -7,7 +7,9 @@ designed at transistor level on sky130A. It converts a single-ended input from 0
 A transmission-gate track-and-hold drives four folding amplifiers of eleven cross-coupled
 pairs each. A resistive ring interpolates the four folded outputs into eight, and eight
 StrongARM comparators resolve them into a 16-state cyclic fine code. Each fine comparator has a
-static preamplifier ahead of its latch, which keeps the latch's kick off the ring. Eight coarse comparators
+static preamplifier ahead of its latch, and the latch decides on the preamplifier's output held
+on its own gates, with a pfet switch on each side that opens as the strobe rises, so the latch's
+kick never reaches the ring. Eight coarse comparators
 on a string of their own, and two range comparators, give the fold count. They strobe on a
 phase of their own after the fine decisions, and the track-and-hold closes only after both
 strobes have ended. Every folder tap of the ladder carries 10.9 pF of MIM decoupling against the
