@@ -950,7 +950,67 @@ the six moved except where named.
 - In the mismatch deck trtol 3 and the marks each took 38 % fewer iterations with every decision
   unchanged.
 
-The full comparison is run on the new fine comparator with the two candidates that kept every
-code and decision, which are the target's default: ``make tolerance -j 8``. By the single-run
-times above it needs about 360 core-minutes at trtol 1 and about 250 for each candidate, about
-860 in all, or close to two hours on 8 cores.
+The comparison was then run on the fine comparator whose latch is isolated from the preamplifier
+(commit 51bd388, extracted core, schematic blocks), with trtol 3 alone as the candidate, through
+``make tolerance -j 8 BENCHES="ramp:tt overrange power settle mismatch motion" CANDIDATES=trtol3``
+with four mismatch seeds. The ramp ran at tt only, because trtol 3 failed there. The counts are
+sums over the decks of one run, the ramp's with the model's characterisation decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Iterations at trtol 1
+     - At trtol 3
+     - Ratio
+     - Differences at trtol 3
+   * - ``ramp``, tt
+     - 680,741
+     - 578,276
+     - 0.85
+     - 16 codes, up to 26 off (coarse and range decisions, OVR raised on 12); 11 decreases
+   * - ``overrange``, tt
+     - 52,375
+     - 34,242
+     - 0.65
+     - 1.01875 V and 1.38125 V read 63 with OVR
+   * - ``overrange``, ss_hot
+     - 46,938
+     - 30,701
+     - 0.65
+     - 1.5 V reads 39 without OVR
+   * - ``overrange``, ff_hot
+     - 50,581
+     - 32,181
+     - 0.64
+     - none
+   * - ``power``, tt
+     - 60,802
+     - 37,337
+     - 0.61
+     - codes same; 140.63 uW against 139.53 uW
+   * - ``settle``, ss_cold
+     - 33,561
+     - 30,196
+     - 0.90
+     - ``error_lsb`` 0.3511 against 0.3506
+   * - ``motion``, four corners
+     - 104,263
+     - 68,786
+     - 0.66
+     - codes same; ``motion_lsb`` within 0.0005 LSB
+   * - ``mismatch``, tt, seeds 1 to 4
+     - 498,997
+     - 281,907
+     - 0.57
+     - none: every decision of the eight comparators on every level unchanged
+
+- At trtol 3 the converter decks turned coarse and range decisions, as trtol 7 did in Wrong
+  decisions from the time step, so the ramp, overrange, power and motion decks keep trtol 1.
+  Motion read the same codes, but it runs the same converter.
+- The mismatch deck holds only the fine comparators, and its decisions did not move, so it takes
+  trtol 3. That saves about 0.43 of the 20 samples' iterations.
+- The settling deck stayed within 1 % of its limit, but it is one 4-minute deck, so it keeps
+  trtol 1 while its row is worked on. The T/H deck keeps trtol 1 from the pilot, and the core
+  decks are bound by their own steps.
+- The comparison must be run again whenever a cell in the signal path changes.

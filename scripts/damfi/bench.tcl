@@ -104,23 +104,23 @@ proc ::damfi::pwl_steps {name plus minus levels change_times edge} {
 namespace eval ::damfi {
     variable default_settings {trtol 1 max_step {} mark_offsets {}}
     variable adopted [dict create]
-    # every sample lies a quarter LSB from a fine threshold and the kick at ff_hot sets codes
+    # trtol 3 turned 16 coarse and range decisions at tt, up to 26 codes
     dict set adopted ramp {trtol 1}
-    # at trtol 7 one step crossed the coarse strobe and a range comparator decided wrong
+    # trtol 3 turned range decisions after the large steps at tt and ss_hot
     dict set adopted overrange {trtol 1}
-    # the figure is the ring's motion during the latch's regeneration, which the step resolves
+    # codes held at trtol 3, but the same converter's coarse decisions turned in ramp and overrange
     dict set adopted motion {trtol 1}
-    # the same converter deck as overrange, with the kit-cell encoder
+    # the same converter deck, whose coarse and range decisions turned at trtol 3
     dict set adopted power {trtol 1}
-    # the fine comparators decide on every level; not compared on the final fine comparator
-    dict set adopted mismatch {trtol 1}
-    # not compared at every corner yet
+    # every decision of four seeds unchanged at trtol 3, with 0.57 of the iterations
+    dict set adopted mismatch {trtol 3}
+    # within 1 % at trtol 3 but a single short deck, kept while the settling row is worked on
     dict set adopted settle {trtol 1}
-    # not compared at every corner yet
+    # the pedestal change moved by more than 1 % of its limit at trtol 3
     dict set adopted th {trtol 1}
-    # not compared at every corner yet
+    # bound by its own 25 ns step, so a looser trtol saves nothing
     dict set adopted sweep {trtol 1}
-    # not compared at every corner yet
+    # bound by its own 5 ns step, so a looser trtol saves nothing
     dict set adopted ring {trtol 1}
 }
 
