@@ -341,8 +341,11 @@ run that covers it, or say plainly that it is still open.
      - minor
      - ngspice drops res_xhigh_po's temperature coefficient, so the 1.5 MOhm preamplifier
        loads are simulated constant over temperature.
-     - FIX34
-     - TEST34
+     - A what-if with the kit's coefficient written into the load's expression. On the
+       comparator with the isolated latch no figure moves by a tenth of its limit, so the loads
+       stay res_xhigh_po.
+     - ``cmp_fine`` and ``motion`` at ss_cold and ff_hot with and without the coefficient,
+       recorded in ``doc/design_notes.rst`` (Temperature coefficient of the preamplifier loads).
    * - 35
      - major
      - With PD high and CLK running, the encoder's flops draw 0.36 uA, 3.6 times the standby
