@@ -1014,3 +1014,11 @@ sums over the decks of one run, the ramp's with the model's characterisation dec
   trtol 1 while its row is worked on. The T/H deck keeps trtol 1 from the pilot, and the core
   decks are bound by their own steps.
 - The comparison must be run again whenever a cell in the signal path changes.
+
+With the mismatch decks at trtol 3 the whole ``.ci/run`` of run ci-9424bf0 took 80 minutes on 8
+cores, against 91 in run ci-76c6d90. The 20 mismatch samples took 9 to 10 minutes each once the
+ramp corners had ended, against 13 to 14. The ramp at four corners, with the model's decks, still
+needs about 250 core-minutes at trtol 1, so the planned 60 minutes is not reached. The next lever
+is a setting that keeps the coarse and range decisions of the converter decks, for example trtol
+3 with time points forced across each strobe edge, which needs the full comparison at every
+corner.

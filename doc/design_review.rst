@@ -293,8 +293,9 @@ run that covers it, or say plainly that it is still open.
    * - 28
      - major
      - The whole run took 91 minutes on 8 cores, near the 120-minute limit of a landing.
-     - Adopted settings per deck kind from the recorded comparison, and the longest benches
-       started first.
+     - Settings per deck kind from the recorded comparison: the mismatch decks run at trtol 3,
+       and every converter deck keeps trtol 1 because trtol 3 turned its coarse and range
+       decisions. The whole run took 80 minutes, still over the 60 planned.
      - The README's run-time table; ``ci_run_time`` in ``signoff/pending`` while over 30
        minutes.
    * - 29
