@@ -485,7 +485,8 @@ range comparator alone on a slow ramp, strobed 80 times, did the same in 3 decis
 with a finer time step. trtol had been raised from 1 to 7 to save time, and the time step then
 ran past the regeneration of the latch and settled it either way. With trtol at 1, the value
 that ngspice takes once an XSPICE device is present, the same 80 decisions came out right. Every
-transient of the project now sets it.
+transient of the project set it from then on, and only the mismatch decks later moved to trtol 3
+after the comparison in Length of a whole run.
 
 We traced the wrong decisions at trtol 7 (``option trtol=7`` with ``set xtrtol=7``) in the first
 ramp segment cut to 8 periods (two warm-up samples and six read), at tt on the extracted core of
@@ -691,7 +692,7 @@ Simulation time
 A whole-converter transient ran at 48 ms a time point, 750 points a conversion. The KLU solver
 cut a 3 us test from 119 s to 107 s with the same codes, and a 5 ns print step is used in place
 of 1 ns. Raising trtol to 7 as well cut it to 51 s, but decided latches wrongly (see above), so
-trtol stays at 1. The run time of each bench is in the README.
+the converter decks stay at trtol 1. The run time of each bench is in the README.
 
 The ramp now runs as four segments of 32 samples side by side, each from its own operating point
 after two warm-up samples of the levels before it, because the ramp moves only half an LSB a

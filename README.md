@@ -108,7 +108,7 @@ development machine on 2026-12-21, with up to ten ngspice runs sharing the cores
 the wall time of the same run inside the whole `signoff run` of run ci-9424bf0, where sixteen ramp
 segments, power and three mismatch samples start together. That whole `.ci/run` took 80 minutes
 on 8 cores (91 in run ci-76c6d90), against the specification's aim of 30 minutes (`ci_run_time`
-in `signoff/pending`). The mismatch decks run at trtol 3 and every other transient at trtol 1,
+in `signoff/pending`). The mismatch decks run at trtol 3 and every other deck of the command benches at trtol 1,
 from the comparison in `doc/design_notes.rst` (Simulator settings against trtol 1).
 
 | Bench | Corners | One run | In the whole run |
