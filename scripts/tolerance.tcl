@@ -12,6 +12,7 @@ set benches {
     power     {corners {tt} width 1}
     model     {corners {ss_cold} width 4}
     overrange {corners {tt ss_hot ff_hot} width 1}
+    steps     {corners {tt ss_cold ss_hot ff_hot} width 1}
     th        {corners {tt ss_cold ss_hot ff_hot} width 1}
     motion    {corners {tt ss_cold ss_hot ff_hot} width 1}
     settle    {corners {ss_cold} width 1}
