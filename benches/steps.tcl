@@ -4,8 +4,7 @@ source [file join $here .. scripts damfi bench.tcl]
 source [file join $here converter.tcl]
 
 # code and offset from the code centre in LSB; the steps between them run 10 to 50 codes up and
-# down, and most offsets lean toward the upper transition, where a slow settling residue reads
-# one code high
+# down, and the transitions nearest the levels fall on all eight fine comparators
 set cases {
     6 0.00
     20 0.24
@@ -15,7 +14,7 @@ set cases {
     52 -0.20
     7 0.24
     47 0.10
-    29 -0.10
+    27 -0.20
     59 0.24
     19 0.22
 }
