@@ -78,7 +78,7 @@ set rn13_y 121.95
 set rp13_y 123.05
 set load_pitch 3.0
 set load_x0 56.5
-set out_x {11.5 20.5}            ;# outp and outn risers to metal 3
+set out_end 4.0                  ;# output tracks stop this far from the folder's edges
 
 proc column_x {i} {
     global first_column column_pitch
@@ -214,18 +214,14 @@ foreach {net a b} {rp2 p2 p3 rn2 n2 n3 rp1 p1 p2 rp3 p3 p4 rn1 n1 n2 rn3 n3 n4} 
     track m2 $unit_x($a) $unit_x($b) $track_y($net)
 }
 
-# output tracks, each with a riser to metal 3 near the left end
-set left_drain [expr {[column_x 0] - 1.5 * $pair_pitch - $stripe}]
-set right_drain [expr {[column_x 10] + 1.5 * $pair_pitch + $stripe}]
-track m2 $left_drain $right_drain $outp_y
-track m2 $left_drain $right_drain $outn_y
-via2 [lindex $out_x 0] $outp_y
-via2 [lindex $out_x 1] $outn_y
+# output tracks nearly as wide as the folder, so that a riser can stand anywhere beside the loads
+track m2 [expr {$out_end + 0.25}] [expr {$W - $out_end - 0.25}] $outp_y
+track m2 [expr {$out_end + 0.25}] [expr {$W - $out_end - 0.25}] $outn_y
 
 # RING
 # Half a of segment k sits at position k and half b at 31 - k, so every segment has its centroid
-# at the middle of the row. Half a joins n(k) at the top to s(k) at the bottom, and half b joins
-# s(k) to n(k+1).
+# at the middle of the row. Half a joins n(k) at the bottom, which faces the folders, to s(k) at
+# the top, and half b joins s(k) to n(k+1).
 set ring_pitch 3.0
 set ring_head 70.85
 set ring_track_pitch 1.1
@@ -234,56 +230,64 @@ for {set q 0} {$q < 32} {incr q} {
     set x [expr {$q * $ring_pitch}]
     place $ring_dev $x 0
     if {$q < 16} {
-        set top $q
-        set bottom $q
+        set node $q
+        set mid $q
     } else {
-        set top [expr {(32 - $q) % 16}]
-        set bottom [expr {31 - $q}]
+        set node [expr {(32 - $q) % 16}]
+        set mid [expr {31 - $q}]
     }
-    set y [expr {$ring_head + 0.8 + $top * $ring_track_pitch}]
-    vwire m1 $x [expr {$ring_head - 1.0}] $y
-    via1 $x $y
-    lappend node_x($top) $x
-    set y [expr {-$ring_head - 0.8 - $bottom * $ring_track_pitch}]
+    set y [expr {-$ring_head - 0.8 - $node * $ring_track_pitch}]
     vwire m1 $x [expr {-$ring_head + 1.0}] $y
     via1 $x $y
-    lappend mid_x($bottom) $x
+    lappend node_x($node) $x
+    set y [expr {$ring_head + 0.8 + $mid * $ring_track_pitch}]
+    vwire m1 $x [expr {$ring_head - 1.0}] $y
+    via1 $x $y
+    lappend mid_x($mid) $x
 }
 for {set k 0} {$k < 16} {incr k} {
-    track m2 [lindex $node_x($k) 0] [lindex $node_x($k) 1] [expr {$ring_head + 0.8 + $k * $ring_track_pitch}]
-    track m2 [lindex $mid_x($k) 0] [lindex $mid_x($k) 1] [expr {-$ring_head - 0.8 - $k * $ring_track_pitch}]
+    track m2 [lindex $node_x($k) 0] [lindex $node_x($k) 1] [expr {-$ring_head - 0.8 - $k * $ring_track_pitch}]
+    track m2 [lindex $mid_x($k) 0] [lindex $mid_x($k) 1] [expr {$ring_head + 0.8 + $k * $ring_track_pitch}]
 }
 
 # CORE
+# The ring stands above the middle of the folder row with its node tracks facing down.
 load damfi_core
 for {set f 0} {$f < 4} {incr f} {
     getcell damfi_core_folder child 0 0 parent [expr {$f * $folder_width}]um 0um
 }
-set ring_x [expr {4 * $folder_width + 6.0}]
-set ring_y 28.5
+set ring_x 218.0
+set ring_y 240.0
 getcell damfi_core_ring child 0 0 parent ${ring_x}um ${ring_y}um
 
-# folder outputs over metal 4 to the ring: outp of folder f to n(2f), outn to n(2f+8).
-# The outp lines come first and the tracks are 3 um apart, because the coupling between
-# n(m) and n(m+8) counts twice in their difference.
-set taps {
-    {tm15 tm7 t1 t9 t17 t25 t33 t41 t49 t57 t65}
-    {tm13 tm5 t3 t11 t19 t27 t35 t43 t51 t59 t67}
-    {tm11 tm3 t5 t13 t21 t29 t37 t45 t53 t61 t69}
-    {tm9 tm1 t7 t15 t23 t31 t39 t47 t55 t63 t71}
+proc node_y {k} {
+    global ring_y ring_head ring_track_pitch
+    return [expr {$ring_y - $ring_head - 0.8 - $k * $ring_track_pitch}]
 }
+
+# ROUTES
+# Folder f sends outp to n(2f) and outn to n(2f+8), up on metal 3, across on metal 4 and up again
+# to the node track. Every route is route_length long, so each riser stands where the rest of that
+# length puts it. The drop columns keep the risers off the loads and 12 um apart within a folder.
+# The outp lines come first and the lines are 3 um apart, because the coupling between n(m) and
+# n(m+8) counts twice in their difference.
+set route_length 252.0
+set line_y 127.0                 ;# lowest metal 4 line, above the load heads
+set drop_column {0 2 8 10 2 29 10 21 4 8 12 12 6 25 14 17}
 for {set f 0} {$f < 4} {incr f} {
-    foreach k [list [expr {2 * $f}] [expr {2 * $f + 8}]] x [lmap x $out_x {expr {$f * $folder_width + $x}}] \
-            y0 [list $outp_y $outn_y] route [list $f [expr {$f + 4}]] {
-        set y4 [expr {125.0 + $route * 3.0}]
-        set ring_drop [expr {$ring_x + ($k + 0.5) * $ring_pitch}]
-        set ring_node_y [expr {$ring_y + $ring_head + 0.8 + $k * $ring_track_pitch}]
-        vwire m3 $x $y0 $y4
-        via3 $x $y4
-        track m4 $x $ring_drop $y4
-        via3 $ring_drop $y4
-        vwire m3 $ring_drop $ring_node_y $y4
-        via2 $ring_drop $ring_node_y
+    set side [expr {$f < 2 ? -1 : 1}]
+    foreach k [list [expr {2 * $f}] [expr {2 * $f + 8}]] y0 [list $outp_y $outn_y] line [list $f [expr {$f + 4}]] {
+        set x_drop [expr {$ring_x + ([dict get $drop_column $k] + 0.5) * $ring_pitch}]
+        set y_node [node_y $k]
+        set x_rise [expr {$x_drop + $side * ($route_length - ($y_node - $y0))}]
+        set y4 [expr {$line_y + $line * 3.0}]
+        via2 $x_rise $y0
+        vwire m3 $x_rise $y0 $y4
+        via3 $x_rise $y4
+        track m4 $x_rise $x_drop $y4
+        via3 $x_drop $y4
+        vwire m3 $x_drop $y4 $y_node
+        via2 $x_drop $y_node
     }
 }
 
@@ -298,6 +302,12 @@ pin vss m1 0 0.2 0.5 1.3
 pin vtail m1 0 [expr {$vtail_y - 0.25}] 0.5 [expr {$vtail_y + 0.25}]
 pin vh m1 0 [expr {$vh_y - 0.25}] 0.5 [expr {$vh_y + 0.25}]
 pin vdd m2 0 [expr {$vdd_y - 0.25}] 0.5 [expr {$vdd_y + 0.25}]
+set taps {
+    {tm15 tm7 t1 t9 t17 t25 t33 t41 t49 t57 t65}
+    {tm13 tm5 t3 t11 t19 t27 t35 t43 t51 t59 t67}
+    {tm11 tm3 t5 t13 t21 t29 t37 t45 t53 t61 t69}
+    {tm9 tm1 t7 t15 t23 t31 t39 t47 t55 t63 t71}
+}
 for {set f 0} {$f < 4} {incr f} {
     for {set i 0} {$i < 11} {incr i} {
         set x [expr {$f * $folder_width + [column_x $i]}]
@@ -306,7 +316,7 @@ for {set f 0} {$f < 4} {incr f} {
 }
 for {set k 0} {$k < 16} {incr k} {
     set x [expr {$ring_x + [lindex [lsort -real $node_x($k)] 0]}]
-    set y [expr {$ring_y + $ring_head + 0.8 + $k * $ring_track_pitch}]
+    set y [node_y $k]
     pin n$k m2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
