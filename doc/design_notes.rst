@@ -404,6 +404,121 @@ mirrored positions so that every segment has its centroid at the middle of the r
   with the bare ladder, and the tail headroom probes had to follow the extracted netlist's flat
   net names (xf0_s0 for xf0.s0).
 
+Floor plan
+~~~~~~~~~~
+
+The ring stands above the middle of the folder row, turned so that its node tracks face the
+folders. Each folder output reaches its ring node over a route of 252 um, a metal 3 riser from
+the output track, a metal 4 line above the loads and a metal 3 drop to the node track. The output
+tracks run nearly the whole width of the folder, so the riser can be placed where the route comes
+out at exactly that length. The drop columns keep every riser off the loads and 12 um from the
+other riser of its folder. In the first drawing the ring stood at the right-hand end of the row,
+and folder 0's outputs ran about 540 um to it.
+
+The table gives the capacitance on each ring node, summed over the extracted capacitors of
+``signoff extract signoff/damfi_core.toml damfi_core`` (extracted core, commit 3b55229 before and
+80bdaa6 after). Folder f drives n(2f) with outp and n(2f+8) with outn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring nodes
+     - n(k) before (fF)
+     - n(k) after (fF)
+     - n(k+8) before (fF)
+     - n(k+8) after (fF)
+   * - n0, n8 (folder 0)
+     - 135.9
+     - 105.8
+     - 149.5
+     - 117.8
+   * - n1, n9
+     - 15.6
+     - 15.7
+     - 12.1
+     - 12.2
+   * - n2, n10 (folder 1)
+     - 133.9
+     - 113.3
+     - 139.8
+     - 117.0
+   * - n3, n11
+     - 15.5
+     - 15.5
+     - 10.9
+     - 11.0
+   * - n4, n12 (folder 2)
+     - 121.6
+     - 112.0
+     - 128.2
+     - 115.4
+   * - n5, n13
+     - 14.3
+     - 14.4
+     - 9.8
+     - 9.8
+   * - n6, n14 (folder 3)
+     - 110.8
+     - 110.7
+     - 116.7
+     - 114.2
+   * - n7, n15
+     - 13.2
+     - 13.3
+     - 8.4
+     - 8.4
+
+The core's wiring fell from 2157 to 2069 fF, and its bounding box grew from 0.132 to 0.177 mm2,
+because the space on either side of the ring is empty.
+
+We also extracted the folder cell, the ring cell and the whole core each on its own with Magic at
+the same settings (its totals read about 1 fF a node above those of ``signoff extract``), to split
+an even node into its parts:
+
+- The routes went from 24.5 to 56.2 fF to between 22.9 and 23.4 fF, so they now load the nodes
+  equally.
+- The folder's own wiring carries 75.0 fF on outp and 83.2 fF on outn (73.6 and 81.7 fF before the
+  output tracks were lengthened). Most of it lies inside the pair cells (24 fF of coupling to the
+  taps and to vh, 12.3 fF between outp and outn), and outn couples 6 fF to the vdd track next to
+  it, which outp does not.
+- The ring's node tracks carry 8.7 to 16.0 fF, because their lengths (12 to 84 um) follow from
+  the interdigitation.
+
+The time constants moved little, because the routes were a small part of each node:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (extracted core)
+     - Corner
+     - Before, 3b55229
+     - After, 80bdaa6
+   * - ``core`` bench, ``ring_tau_ns``
+     - ss_cold
+     - 45.78 ns
+     - 45.27 ns
+   * - ``core`` bench, ``ring_tau_ns``
+     - tt
+     - 41.64 ns
+     - 41.32 ns
+   * - ``core`` bench, ``ring_tau_ns``
+     - ff_hot
+     - 38.21 ns
+     - 38.18 ns
+   * - ``settle`` bench, ``error_lsb``
+     - ss_cold
+     - 0.3506 LSB
+     - 0.3502 LSB
+   * - ``core_ring`` row of the core alone
+     - tt, ss_cold, ss_hot, ff_hot
+     - 24.56, 29.37, 34.49, 20.34 ns
+     - 23.98, 28.75, 33.79, 19.77 ns
+
+A vdd track between the outp and outn tracks of each folder was also tried. It cut the coupling
+between n(k) and n(k+8) from 12.6 to 12.8 fF to 9.1 to 9.3 fF but added 1.6 to 2.4 fF to every
+folder node, and it was not kept. What the drawing still adds to the ring time constant lies in
+the folder's own wiring and the ring's tracks, not in the routes.
+
 Encoder
 -------
 

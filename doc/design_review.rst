@@ -303,16 +303,19 @@ run that covers it, or say plainly that it is still open.
      - ``folder_settling`` reads 0.35 LSB at ss_cold on the extracted core: the ring decays with
        45.8 ns against 38, and a slow residue of about 1 mV from the ladder and the tail line
        stays at 300 ns.
-     - Not yet mended: the floor plan of case 30, less preamplifier input capacitance, and a
-       faster recovery of the ladder and the tail line.
+     - The floor plan of case 30 is drawn and takes 0.5 ns off the ring at ss_cold. Not yet
+       mended: less preamplifier input capacitance, and a faster recovery of the ladder and
+       the tail line.
      - ``folder_settling``; ``ring_time_constant``; both pending.
    * - 30
      - major
      - The drawn core puts the ring at one end, so folder 0's outputs run about 500 um to it and
        the folder nodes carry 110 to 150 fF of unequal wiring.
-     - Not yet mended: the ring beside the folders, with the eight folder outputs over wires of
-       equal length and load.
-     - Open, listed as ``core_floor_plan``; ``ring_time_constant`` and the core's ring row.
+     - The ring stands above the middle of the folder row, and the eight folder outputs reach
+       it over routes of 252 um that carry 22.9 to 23.4 fF each. The folder nodes carry 106 to
+       118 fF, most of it the folder's own wiring.
+     - ``ring_time_constant`` 45.27 ns at ss_cold (45.78 before) and ``folder_settling``
+       0.3502 LSB, extracted core; the core's ring row; ``doc/design_notes.rst`` (Floor plan).
    * - 31
      - major
      - At ff_hot the fine comparators' inputs move by 1.28 LSB-equivalents before their
