@@ -25,24 +25,26 @@ xpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 
 * scale the tail currents for hundreds of ns. Fifteen units with 49 pF take a smaller kick and
 * return it faster than six units with 16 pF did, at about 1.3 uW a unit at tt. The charging
 * current grows with the decoupling, so start-up keeps its pace.
-* Each instance holds two and a half units, so the devices keep their count and order and every
-* bench that draws mismatch samples gives the other blocks the same draws as before.
-xpcopy0 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; fifteen units in six
-xpcopy1 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpcopy2 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpcopy3 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpcopy4 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xpcopy5 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xtaildiode0 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; fifteen tail units in six
-xtaildiode1 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xtaildiode2 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xtaildiode3 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xtaildiode4 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xtaildiode5 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=30 l=8 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* nfet_01v8_lvt stays inverted at the line's 0.53 to 0.62 V, about 7 fF/um2 (16.5 pF a unit)
-xdecap0 vss vtail vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58 ; 49.5 pF in three
-xdecap1 vss vtail vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58
-xdecap2 vss vtail vss vss sky130_fd_pr__nfet_01v8_lvt w=120 l=20 ad=34.8 as=34.8 pd=240.58 ps=240.58
+* Each instance holds its units with m and one mismatch draw, scaled by mult to the sigma of their
+* mean, so the instances keep their count and order and the mismatch benches give every other
+* block the same draws. Wider single devices set the line 3 mV low through the width term of the
+* threshold model.
+xpcopy0 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2.5 mult=2.5 ; fifteen units in six
+xpcopy1 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2.5 mult=2.5
+xpcopy2 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2.5 mult=2.5
+xpcopy3 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2.5 mult=2.5
+xpcopy4 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2.5 mult=2.5
+xpcopy5 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2.5 mult=2.5
+xtaildiode0 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=2.5 mult=2.5 ; fifteen tail units in six
+xtaildiode1 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=2.5 mult=2.5
+xtaildiode2 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=2.5 mult=2.5
+xtaildiode3 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=2.5 mult=2.5
+xtaildiode4 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=2.5 mult=2.5
+xtaildiode5 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=2.5 mult=2.5
+* nfet_01v8_lvt stays inverted at the line's 0.53 to 0.62 V, about 7 fF/um2 (5.5 pF a unit)
+xdecap0 vss vtail vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=3 mult=3 ; nine units in three
+xdecap1 vss vtail vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=3 mult=3
+xdecap2 vss vtail vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=3 mult=3
 
 * START-UP
 xkickload0 kick vss kick1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak pull-up, four in series
