@@ -23,7 +23,7 @@ xpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 
 * at ss_cold. A full-scale step of vh kicks the line through the tails' drain overlap, and the line
 * returns with its capacitance over the diode units' gm, slowly enough to drag the held node and
 * scale the tail currents for hundreds of ns. Fifteen units with 49 pF take a smaller kick and
-* return it faster than six units with 16 pF did, at about 1.3 uW a unit at tt. The charging
+* return it faster than six units with 16 pF did, at about 1.6 uW a unit at tt. The charging
 * current grows with the decoupling, so start-up keeps its pace.
 * Each instance holds its units with m and one mismatch draw, scaled by mult to the sigma of their
 * mean, so the instances keep their count and order and the mismatch benches give every other

@@ -114,7 +114,8 @@ from zero at ss_cold, and nine units gave 0.233 LSB. On the extracted core the t
 rules: six units with 16 pF settle to 0.41 LSB at ss_cold against 0.39 for twelve units with
 33 pF, and both read the same wrong codes in the ``overrange`` bench. The six units stay, because
 they save 9.4 uW. The decoupling was halved so that start-up at ss_cold stays at 7.4 us (33 pF on
-six units took 9.8 us).
+six units took 9.8 us). Fifteen units with 49.5 pF have since replaced them (see Slow settling
+residue).
 
 **Fine comparator load.** The fine preamplifier's pair loads the ring with its gate. At 60 um2
 the ``settle`` bench read 0.56 LSB at ss_cold, 0.55 with cascodes on the pair (so the Miller
@@ -123,6 +124,178 @@ loads that were kept it reads 0.35 LSB (commit 5425387). The ring still decays w
 there, and a tail of about 1 mV from the ladder and the tail line remains 300 ns after the step,
 so ``folder_settling`` stays pending. The core bench's ring time constant with the comparators as
 load rose from 39.0 to 45.9 ns at ss_cold.
+
+Slow settling residue
+---------------------
+
+The ``settle`` bench at ss_cold read 0.3506 LSB on the extracted core (commit 3b55229). The error
+of every ring signal against its value 1.95 us after the hold edge falls in two parts: the ring's
+own decay of about 46 ns, and a residue of about 1 mV that decays with about 500 ns (comparator 4:
+0.87, 0.60 and 0.22 mV at 300, 500 and 1000 ns). The residue has the same sign after the step up
+and after the step down. The two held levels (taps 59.8 and 3.9) lie 56 LSB apart, three and a
+half fold periods, so every ring signal's slope changes sign between them, and a disturbance that
+changes sign with the step then reads with the same sign on the ring.
+
+**Diagnosis.** Each what-if ran the bench's own deck of commit 3b55229 (extracted core, ss_cold)
+with one node held: the tail line by a source at its operating point (0.6213 V), the 44 folder
+taps by 10 nF each, the held node by an ideal switch to its final level from 3 ns after each hold
+edge, or the fine comparators left in reset, so that neither their strobe nor their reset lands
+220 ns before the hold edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Held
+     - ``error_lsb``
+     - Comparator 7 after the step down, 150 ns
+     - Largest error at 300 ns
+     - Largest error at 500 ns
+   * - nothing (as drawn)
+     - 0.3506
+     - 2.19 mV
+     - 0.92 mV
+     - 0.62 mV
+   * - tail line
+     - 0.2694
+     - 1.65 mV
+     - 0.37 mV
+     - 0.24 mV
+   * - folder taps
+     - 0.3364
+     - 2.11 mV
+     - 0.90 mV
+     - 0.62 mV
+   * - held node
+     - 0.3573
+     - 2.18 mV
+     - 0.80 mV
+     - 0.53 mV
+   * - fine comparators in reset
+     - 0.3520
+     - 2.20 mV
+     - 0.91 mV
+     - 0.61 mV
+   * - tail line, taps and held node
+     - 0.3417
+     - 1.54 mV
+     - 0.21 mV
+     - 0.02 mV
+
+The tail line carries the residue. The step kicks it by 2.4 mV (up) and 2.0 mV (down), and it
+returns with about 510 ns: 1.8 mV is left at 150 ns. A line 1.8 mV high raises every tail current
+by about 3 %, which lowers the pairs' common sources, and these pull the held node through
+the gate capacitance of the 44 pairs (1.6 mV at 150 ns after the step up, 0.9 mV after the step
+down). With the line held, the held node moves by 0.2 mV at most. With the held node held instead,
+the step up loses most of its residue (comparator 4 from 1.19 to 0.28 mV, fitted slow part at
+150 ns) and the step down keeps it, because at the low level few pairs conduct on the held node's
+side. The ladder carries the rest of the residue after the step down: the taps near VREFN sag and
+return with about 440 ns (tap 3 by 0.72 mV at 150 ns, tap 1 by 0.32 mV), about 0.4 mV on the ring
+signals, and its share does not depend on the tail line. The fine comparators' strobe and reset
+add nothing measurable.
+
+At the worst point of the bench (comparator 7, 150 ns after the step down, 2.19 mV) the shares are:
+the ring's own decay 1.54 mV, the tail line 0.55 mV, the ladder 0.09 mV, the held node 0.02 mV and
+the comparators' strobe none. The parts do not simply add on the other comparators: there the
+ladder's sag and the ring's decay have opposite signs, so holding the taps makes comparator 1 after
+the step down worse (from 1.78 to 1.99 mV). With every slow part held the ring alone reads
+0.34 LSB, so the ring time constant decides the row.
+
+**Tail line.** The line returns with its capacitance over the gm of its diode units, so the
+residue at 150 ns follows the kick (charge over capacitance) times exp(-150 ns/tau). More
+decoupling shrinks the kick and slows the return, more units speed the return at 1.6 uW a unit
+at tt. Each variant ran the same deck (extracted core, ss_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Diode units, decoupling
+     - Kick (up)
+     - Return time constant
+     - Line at 150 ns (up)
+     - ``error_lsb``
+   * - 6, 16.5 pF (as drawn)
+     - 2.38 mV
+     - 510 ns
+     - 1.80 mV
+     - 0.3506
+   * - 18, 16.5 pF
+     - 2.20 mV
+     - 195 ns
+     - 1.03 mV
+     - 0.3280
+   * - 6, 49.5 pF
+     - 1.21 mV
+     - 745 ns
+     - 1.02 mV
+     - 0.3090
+   * - 12, 66 pF
+     - 1.14 mV
+     - 525 ns
+     - 0.87 mV
+     - 0.3053
+   * - 15, 49.5 pF
+     - 1.40 mV
+     - 370 ns
+     - 0.95 mV
+     - 0.3120
+   * - 18, 49.5 pF
+     - 1.38 mV
+     - 315 ns
+     - 0.88 mV
+     - 0.3099
+   * - held ideally
+     - 0
+     - 0
+     - 0
+     - 0.2694
+
+Fifteen units with 49.5 pF were kept (commit f19fcee). The ``settle`` bench reads 0.3120 LSB at
+ss_cold on the extracted core, and the residue falls from 0.92 to 0.64 mV at 300 ns, from 0.62 to
+0.40 mV at 500 ns and from 0.24 to 0.14 mV at 1000 ns (largest over the eight signals and both
+steps). The charging current grows with the decoupling, so the ``startup`` bench got faster and
+no charge path was needed: 6.56 us at ss_cold (7.56 before), 5.26 us at ff_hot (5.34) and 4.82 us
+at tt (5.39), and 6.34 us at ss_hot. The ``power`` bench reads 153.56 uW at tt (commit f19fcee,
+extracted core) against 139.53 uW, with 27.0 uW in the bias.
+
+The fifteen units first stood as 33 separate instances. The ``cmp_fine`` bench then read an offset
+sigma of 1.04 mV at tt against 0.93 mV, with the comparator unchanged, because the added instances
+ahead of it in the deck moved its mismatch draws. Six and three wider devices kept the draws, but
+the width term of the threshold model set the line 3.3 mV low at ss_cold, which cut the tail
+current by about 6 % (crossing slopes of 5.8 to 6.3 mV/LSB in place of 6.2 to 6.8) and read
+0.3319 LSB (commit d2df0c3). The units are now held with m and mult in six and three instances
+(commit 201e0cb). That gives the same line as separate units, since the ``startup`` bench reads
+the same at tt, ss_cold and ff_hot, and the same draws for every other block.
+
+A line driver with a loop of its own was tried on a bench of the bias and the 44 tails alone, with
+every tail drain stepped by 0.35 V at ss_cold. One unit senses the line and an nfet_01v8_lvt
+follower drives it, loaded by four diode units. It held the line at 0.33 mV 150 ns after the step,
+against 1.27 mV for six diode units and 0.65 mV for the fifteen above, on a third of the current
+of the fifteen. Without 0.5 MOhm and 1 pF on its internal node it oscillated. With them it
+undershot by 0.15 mV for about 1 us, and its sense device, at 1.2 V of drain, set the line 2.8 mV
+low (about 5 % of tail current). It was not adopted.
+
+**Over-range step at ss_hot.** With the fifteen units the ``overrange`` bench at ss_hot still reads
+0.70625 V after 1.39375 V as 9 for 8 (commit f19fcee, extracted core), and so does the same deck
+with the tail line held by 10 nF. The sample sits on its transition rather than being pushed
+across it by the residue. In the core sweep at ss_hot (run ci-9424bf0, extracted core) comparator
+0 crosses at 8.785 LSB, 0.215 LSB below tap 9, and the held level lies at 8.576 LSB with its
+0.95 mV pedestal, 0.65 mV from that crossing. In the clocked converter comparator 0 sees 0.5 mV
+less than in the sweep. At its strobe it reads +0.21 mV when the level repeats (code 8),
++0.13 mV one period after a step from 1.19375 V (code 9) and +0.04 mV after the step from
+1.39375 V with the tail line held (code 9), so the comparator turns between +0.13 and +0.21 mV.
+This wrong code needs the static transition error at ss_hot and the 0.5 mV lost in the clocked
+converter reduced, not only the residue.
+
+**Cost of the row.** The ring alone reads 0.34 LSB, so the tail line cannot meet the row by
+itself, even held ideally (0.269 LSB). If the ring reaches its own 38 ns row, its part at 150 ns
+shrinks by exp(-150/38)/exp(-150/45.8) = 0.51, and with the residue of the fifteen units the bench
+would read about 0.21 LSB (an estimate from the split of each signal into the ring's part and a
+fitted slow part). With diode units alone, 30 units and 100 pF would still leave about 0.4 mV on
+the line at 150 ns (estimated from the measured kick charge and the gm of a unit), and the 15
+units more would take the converter to about 177 uW, over the 160 uW row. A line driver with its own loop, once its sense device
+sits at the diode's drain level, is the lever that fits the power. The ladder's share after the
+step down returns with the ladder's own RC and would need a lower unit resistance, at
+proportionally more reference current. It was not tried.
 
 Comparators
 -----------
