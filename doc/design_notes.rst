@@ -263,8 +263,12 @@ ahead of it in the deck moved its mismatch draws. Six and three wider devices ke
 the width term of the threshold model set the line 3.3 mV low at ss_cold, which cut the tail
 current by about 6 % (crossing slopes of 5.8 to 6.3 mV/LSB in place of 6.2 to 6.8) and read
 0.3319 LSB (commit d2df0c3). The units are now held with m and mult in six and three instances
-(commit 201e0cb). That gives the same line as separate units, since the ``startup`` bench reads
-the same at tt, ss_cold and ff_hot, and the same draws for every other block.
+(commit 201e0cb). That gives the same line as separate units, since the ``settle`` bench reads
+0.3120 LSB again and the ``startup`` bench the same at tt, ss_cold and ff_hot, and it gives every
+other block the same draws, since the ``cmp_fine`` offset sigma is 0.9297 mV at tt. The ``th`` rows
+moved by under 2 % (tau change 2.283 ns at ss_cold against 2.274, pedestal change 0.1327 LSB at
+ff_hot against 0.135), and the ``overrange`` bench still reads 0.70625 V after 1.39375 V as 9 at
+ss_hot and ff_hot.
 
 A line driver with a loop of its own was tried on a bench of the bias and the 44 tails alone, with
 every tail drain stepped by 0.35 V at ss_cold. One unit senses the line and an nfet_01v8_lvt

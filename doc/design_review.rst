@@ -303,8 +303,9 @@ run that covers it, or say plainly that it is still open.
      - ``folder_settling`` reads 0.35 LSB at ss_cold on the extracted core: the ring decays with
        45.8 ns against 38, and a slow residue of about 1 mV from the ladder and the tail line
        stays at 300 ns.
-     - Not yet mended: the floor plan of case 30, less preamplifier input capacitance, and a
-       faster recovery of the ladder and the tail line.
+     - Partly mended: the tail line on fifteen diode units with 49.5 pF returns its kick faster,
+       and the bench reads 0.312 LSB. The ring alone reads 0.34 LSB, so the floor plan of case
+       30 is still needed (design notes, Slow settling residue).
      - ``folder_settling``; ``ring_time_constant``; both pending.
    * - 30
      - major
@@ -329,8 +330,10 @@ run that covers it, or say plainly that it is still open.
      - major
      - At ss_hot and ff_hot 0.70625 V after 1.39375 V reads 9 for 8, and random in-range
        levels read one code high after steps of 14 to 35 codes.
-     - Not yet mended: as case 29, and a row of in-range steps of 10 to 50 codes with no wrong
-       code at every corner.
+     - Not yet mended. With the tail line held the sample still reads 9 at ss_hot: it lies
+       0.65 mV from a static transition that sits 0.215 LSB low there, and the clocked
+       converter takes 0.5 mV of that. A row of in-range steps of 10 to 50 codes with no wrong
+       code at every corner is still to be built.
      - ``overrange_wrong_codes`` (pending); the step row is listed as ``step_recovery``.
    * - 33
      - minor
@@ -364,8 +367,10 @@ run that covers it, or say plainly that it is still open.
      - major
      - The tail line's slow residue needs 3.7 times its decoupling or 2.9 times its diode
        branch current, and the upper string returns 2.4 us after the extension current.
-     - A charge path for the tail line while the start-up branch is active.
-     - Open with the power-down mode and case 29.
+     - The line's current grew with its decoupling (fifteen units, 49.5 pF), so start-up at
+       ss_cold fell to 6.56 us without a charge path, for 14.2 uW more at tt. The upper string
+       after power-down is open with the power-down mode.
+     - ``bias_startup`` at every corner; ``power``.
    * - 38
      - minor
      - The power-down bench as drafted could not measure its own rows (floating nodes, latches
