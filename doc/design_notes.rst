@@ -132,7 +132,7 @@ The ``settle`` bench at ss_cold read 0.3506 LSB on the extracted core (commit 3b
 of every ring signal against its value 1.95 us after the hold edge falls in two parts: the ring's
 own decay of about 46 ns, and a residue of about 1 mV that decays with about 500 ns (comparator 4:
 0.87, 0.60 and 0.22 mV at 300, 500 and 1000 ns). The residue has the same sign after the step up
-and after the step down. The two held levels (taps 59.8 and 3.9) lie 56 LSB apart, three and a
+and after the step down. The two held levels (59.8 and 3.9 LSB) lie 56 LSB apart, three and a
 half fold periods, so every ring signal's slope changes sign between them, and a disturbance that
 changes sign with the step then reads with the same sign on the ring.
 
@@ -266,8 +266,8 @@ current by about 6 % (crossing slopes of 5.8 to 6.3 mV/LSB in place of 6.2 to 6.
 (commit 201e0cb). That gives the same line as separate units, since the ``settle`` bench reads
 0.3120 LSB again and the ``startup`` bench the same at tt, ss_cold and ff_hot, and it gives every
 other block the same draws, since the ``cmp_fine`` offset sigma is 0.9297 mV at tt. The ``th`` rows
-moved by under 2 % (tau change 2.283 ns at ss_cold against 2.274, pedestal change 0.1327 LSB at
-ff_hot against 0.135), and the ``overrange`` bench still reads 0.70625 V after 1.39375 V as 9 at
+moved by under 2 % (tau change 2.283 ns at ss_cold against 2.274 and 1.685 ns at ff_hot against
+1.657, pedestal change 0.1327 LSB at ff_hot against 0.135), and the ``overrange`` bench still reads 0.70625 V after 1.39375 V as 9 at
 ss_hot and ff_hot.
 
 A line driver with a loop of its own was tried on a bench of the bias and the 44 tails alone, with
