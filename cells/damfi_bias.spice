@@ -29,18 +29,18 @@ xpdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 
 * mean, so the instances keep their count and order and the mismatch benches give every other
 * block the same draws. Wider single devices set the line 3 mV low through the width term of the
 * threshold model.
-xpcopy0 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2.5 mult=2.5 ; fifteen units in six
-xpcopy1 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2.5 mult=2.5
-xpcopy2 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2.5 mult=2.5
-xpcopy3 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2.5 mult=2.5
-xpcopy4 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2.5 mult=2.5
-xpcopy5 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2.5 mult=2.5
-xtaildiode0 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=2.5 mult=2.5 ; fifteen tail units in six
-xtaildiode1 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=2.5 mult=2.5
-xtaildiode2 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=2.5 mult=2.5
-xtaildiode3 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=2.5 mult=2.5
-xtaildiode4 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=2.5 mult=2.5
-xtaildiode5 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=2.5 mult=2.5
+xpcopy0 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3 ; fifteen units, three of three and three of two
+xpcopy1 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+xpcopy2 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=3 mult=3
+xpcopy3 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xpcopy4 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xpcopy5 vtail pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
+xtaildiode0 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=3 mult=3 ; fifteen tail units, three of three and three of two
+xtaildiode1 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=3 mult=3
+xtaildiode2 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=3 mult=3
+xtaildiode3 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=2 mult=2
+xtaildiode4 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=2 mult=2
+xtaildiode5 vtail vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 m=2 mult=2
 * nfet_01v8_lvt stays inverted at the line's 0.53 to 0.62 V, about 7 fF/um2 (5.5 pF a unit)
 xdecap0 vss vtail vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=3 mult=3 ; nine units in three
 xdecap1 vss vtail vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 m=3 mult=3

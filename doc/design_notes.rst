@@ -263,7 +263,8 @@ ahead of it in the deck moved its mismatch draws. Six and three wider devices ke
 the width term of the threshold model set the line 3.3 mV low at ss_cold, which cut the tail
 current by about 6 % (crossing slopes of 5.8 to 6.3 mV/LSB in place of 6.2 to 6.8) and read
 0.3319 LSB (commit d2df0c3). The units are now held with m and mult in six and three instances
-(commit 201e0cb). That gives the same line as separate units, since the ``settle`` bench reads
+(commit 201e0cb, then three instances of three units and three of two in place of six of 2.5,
+so that each instance is whole units). That gives the same line as separate units, since the ``settle`` bench reads
 0.3120 LSB again and the ``startup`` bench the same at tt, ss_cold and ff_hot, and it gives every
 other block the same draws, since the ``cmp_fine`` offset sigma is 0.9297 mV at tt. The ``th`` rows
 moved by under 2 % (tau change 2.283 ns at ss_cold against 2.274 and 1.685 ns at ff_hot against
