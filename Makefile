@@ -4,7 +4,7 @@ export TMPDIR := /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all encoder layout flow model ramp noise datasheet test tcltest signoff crossed tolerance clean
+.PHONY: all encoder layout flow model ramp noise sine datasheet test tcltest signoff crossed tolerance clean
 
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -63,6 +63,17 @@ ramp: all
 # The noise bench has no row to judge it, so it is run here rather than left to a whole run.
 noise: all
 	signoff sim signoff/damfi.toml noise --corner tt
+
+# SINE NEAR NYQUIST
+# 64 samples of 31 cycles on the transistors and on the model, at ss_cold and tt. The bench runs
+# its three converter segments side by side and has no row, so it is run here.
+SINE_CORNERS := ss_cold tt
+
+sine: all
+	@for corner in $(SINE_CORNERS); do \
+		signoff sim signoff/damfi.toml sine --corner $$corner -j 1 --out build/sim/sine_$$corner || exit 1; \
+		cat build/sim/sine_$$corner/spec/sine/$$corner/sine_codes.txt; \
+	done
 
 # DATASHEET
 # Draws from the last whole run and needs gnuplot (Debian's gnuplot-nox), which CI does not install.

@@ -98,23 +98,25 @@ proc ::damfi::converter_run {kind levels {encoder cells/damfi_encoder_cosim.spic
 }
 
 # The same on consecutive segments of the levels, simulated side by side. Each segment starts from
-# its own operating point and holds the warmup levels before it as warm-up, which serves where the
-# input moves little from one sample to the next.
-proc ::damfi::converter_segments {kind levels segments {encoder cells/damfi_encoder_cosim.spice}} {
+# its own operating point and holds the warmup levels before it as warm-up; before lists the levels
+# that precede the first one, so that the first segment's warm-up is real as well.
+proc ::damfi::converter_segments {kind levels segments {encoder cells/damfi_encoder_cosim.spice} {before {}}} {
     variable warmup
     set bits {v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)}
     set saves [concat $bits v(ovr)]
     set count [llength $levels]
     set size [expr {($count + $segments - 1) / $segments}]
+    set all [concat $before $levels]
     set jobs {}
     set parts {}
     for {set first 0} {$first < $count} {incr first $size} {
         set last [expr {min($first + $size, $count) - 1}]
         set part [lrange $levels $first $last]
-        if {$first < $warmup} {
+        set start [expr {$first + [llength $before] - $warmup}]
+        if {$start < 0} {
             set lead {}
         } else {
-            set lead [lrange $levels [expr {$first - $warmup}] [expr {$first - 1}]]
+            set lead [lrange $all $start [expr {$start + $warmup - 1}]]
         }
         set name converter[llength $parts]
         lappend jobs [list $name [converter_deck $kind "DAMFI $kind, samples $first to $last" $part $encoder $saves $lead $name.txt] $name.txt]

@@ -33,8 +33,10 @@ set margins [damfi::fold_margins $boundaries {-4 4 12 20 28 36 44 52 60 68}]
 puts "fold boundaries (LSB): [lmap level $boundaries {format %.2f $level}]"
 puts "margins at taps -4, 4 .. 60, 68 (LSB): [lmap margin $margins {format %.2f $margin}]"
 
-# RING TIME CONSTANT
-set taus [damfi::ring_time_constants]
+# RING SETTLING
+damfi::run_decks [list [damfi::ring_job]]
+set ring [damfi::ring_settling]
+set taus [dict get $ring taus]
 puts "ring time constants (ns): [lmap tau $taus {format %.1f [expr {1e9 * $tau}]}]"
 
 damfi::print_figures [dict create \
@@ -43,4 +45,7 @@ damfi::print_figures [dict create \
     transition_max_lsb [format %.4f [damfi::worst $errors]] \
     tail_headroom_v [format %.4f $headroom] \
     coarse_margin_lsb [format %.3f [tcl::mathfunc::min {*}$margins]] \
-    ring_tau_ns [format %.2f [expr {1e9 * [tcl::mathfunc::max {*}$taus]}]]]
+    ring_tau_ns [format %.2f [expr {1e9 * [tcl::mathfunc::max {*}$taus]}]] \
+    residue_up_pct [format %.2f [expr {100 * [dict get $ring residue_up]}]] \
+    residue_down_pct [format %.2f [expr {100 * [dict get $ring residue_down]}]] \
+    residue_tau_ns [format %.0f [expr {1e9 * [dict get $ring residue_tau]}]]]

@@ -57,9 +57,9 @@ proc ::damfi::core_deck {title period {strobed 1}} {
     return $lines
 }
 
-proc ::damfi::control_lines {kind saves stop {step 1n}} {
+proc ::damfi::control_lines {kind saves stop {step 1n} {table core.txt}} {
     list "" ".control" {*}[spice_settings $kind] "save [join $saves]" [tran_line $kind $step $stop] \
-        "wrdata core.txt [join $saves]" "rusage all" ".endc" ".end"
+        "wrdata $table [join $saves]" "rusage all" ".endc" ".end"
 }
 
 # The eight comparator inputs as {plus minus} ring nodes.
@@ -111,37 +111,92 @@ proc ::damfi::ring_sweep {{sweep {}}} {
 
 # Time constant of each ring signal from its decay 40 to 120 ns after a 1 LSB step of vh across
 # one of its crossings, with the fine comparators held in reset as in the hold phase. Step m crosses
-# tap 33 + m, which comparator m resolves, and vh is driven through 100 Ohm. Later on, the small
-# residue that the ladder and the tail line leave decays more slowly and is not the ring's.
-proc ::damfi::ring_time_constants {} {
+# tap 33 + m, which comparator m resolves, and vh is driven through 100 Ohm. Two full-scale steps,
+# up and then down, follow the last of them and show the slow residue that is left after the ring
+# has settled.
+namespace eval ::damfi {
+    variable ring_start 20e-6
+    variable ring_spacing 1e-6
+    variable residue_spacing 2e-6
+}
+
+proc ::damfi::ring_job {} {
     variable vrefn
+    variable vrefp
     variable lsb
-    set lines [lsearch -all -inline -not -glob [core_deck "DAMFI ring time constants" 500e-9] "vclk *"]
+    variable ring_start
+    variable ring_spacing
+    variable residue_spacing
+    set lines [lsearch -all -inline -not -glob [core_deck "DAMFI ring settling" 500e-9] "vclk *"]
     lappend lines "vclk clksrc 0 0"
-    set start 20e-6
-    set spacing 1e-6
     set levels {}
     set times {}
     for {set m 0} {$m <= 8} {incr m} {
         lappend levels [format %.6f [expr {$vrefn + (32.5 + $m) * $lsb}]]
-        lappend times [expr {$start + ($m - 1) * $spacing}]
+        lappend times [expr {$ring_start + ($m - 1) * $ring_spacing}]
     }
+    set last [expr {$ring_start + 8 * $ring_spacing}]
+    lappend levels $vrefn $vrefp $vrefn
+    lappend times $last [expr {$last + $residue_spacing}] [expr {$last + 2 * $residue_spacing}]
     lappend lines [pwl_steps vvh vhsource 0 $levels $times 1e-9] "rvh vhsource vh 100"
     set saves [concat {*}[ring_signals]]
     # a 5 ns step gave the same time constants as 1 ns within 0.05 ns, in a quarter of the time
-    lappend lines {*}[control_lines ring $saves [expr {$start + 8 * $spacing}] 5n]
-    run_deck tau $lines core.txt
-    set table [read_table [file join [environment SIGNOFF_DIR] core.txt]]
+    lappend lines {*}[control_lines ring $saves [expr {$last + 3 * $residue_spacing}] 5n ring.txt]
+    list tau $lines ring.txt
+}
+
+# From the ring deck's table: the time constants (s) of the eight ring signals, and the slow residue
+# after each full-scale step as a share of the ring's levels. The residue scales every ring signal
+# alike, as a change of the tail current would, so their sum, each signed as it settles, is fitted
+# to c (1 + r e^(-t / tau)) through three points 0.3, 1.1 and 1.9 us after the step, which needs
+# no settled final value.
+proc ::damfi::ring_settling {} {
+    variable ring_start
+    variable ring_spacing
+    variable residue_spacing
+    set table [read_table [file join [environment SIGNOFF_DIR] ring.txt]]
     set time [column $table time]
-    set result {}
-    foreach pair [ring_signals] m {0 1 2 3 4 5 6 7} {
+    set signals [lmap pair [ring_signals] {
         lassign $pair plus minus
-        set values [lmap a [column $table $plus] b [column $table $minus] {expr {$a - $b}}]
-        set step [lindex $times [expr {$m + 1}]]
-        set final [value_at $time $values [expr {$step + 0.95 * $spacing}]]
-        lappend result [decay_tau $time $values $step 40e-9 120e-9 $final]
+        lmap a [column $table $plus] b [column $table $minus] {expr {$a - $b}}
+    }]
+
+    set taus {}
+    foreach values $signals m {0 1 2 3 4 5 6 7} {
+        set step [expr {$ring_start + $m * $ring_spacing}]
+        set final [value_at $time $values [expr {$step + 0.95 * $ring_spacing}]]
+        lappend taus [decay_tau $time $values $step 40e-9 120e-9 $final]
     }
-    return $result
+
+    set first 0.3e-6
+    set spacing 0.8e-6
+    set residues {}
+    set residue_taus {}
+    foreach k {1 2} {
+        set step [expr {$ring_start + 8 * $ring_spacing + $k * $residue_spacing}]
+        set points [lmap i {0 1 2} {expr {$step + $first + $i * $spacing}}]
+        set sum {0.0 0.0 0.0}
+        foreach values $signals {
+            set late [value_at $time $values [lindex $points 2]]
+            set sign [expr {$late < 0 ? -1.0 : 1.0}]
+            set sum [lmap part $sum t $points {expr {$part + $sign * [value_at $time $values $t]}}]
+        }
+        lassign $sum u1 u2 u3
+        if {$u1 == $u2} {
+            error "the ring shows no slow residue after the full-scale step at [format %.1f [expr {1e6 * $step}]] us"
+        }
+        set ratio [expr {($u2 - $u3) / ($u1 - $u2)}]
+        if {$ratio <= 0 || $ratio >= 1} {
+            error "the ring's residue after the full-scale step at [format %.1f [expr {1e6 * $step}]] us does not decay as one exponential"
+        }
+        set tau [expr {-$spacing / log($ratio)}]
+        set settled [expr {$u3 - ($u2 - $u3) * $ratio / (1.0 - $ratio)}]
+        lappend residue_taus $tau
+        lappend residues [expr {($u1 - $settled) / $settled * exp($first / $tau)}]
+    }
+    lassign $residues up down
+    dict create taus $taus residue_up $up residue_down $down \
+        residue_tau [expr {([lindex $residue_taus 0] + [lindex $residue_taus 1]) / 2.0}]
 }
 
 # Common sources of the 44 pairs, which are the drains of the folder tails. The extracted core is

@@ -22,12 +22,13 @@ proc ::damfi::deck_file_job {name path} {
 }
 
 # CHARACTERISATION
-# Four decks at the bench's corner: the core's transfer, the T/H on the core, and one fine and one
-# coarse comparator without mismatch.
+# Five decks at the bench's corner: the core's transfer, the T/H on the core, one fine and one
+# coarse comparator without mismatch, and the ring's settling after small and full-scale steps.
 proc ::damfi::characterisation_jobs {} {
     set extra [lmap tap [ladder_taps] {string cat v( [tap_name $tap] )}]
     list [sweep_job $extra] [th_job] \
-        [deck_file_job cmp_fine benches/cmp_fine.sp] [deck_file_job cmp_coarse benches/cmp_coarse.sp]
+        [deck_file_job cmp_fine benches/cmp_fine.sp] [deck_file_job cmp_coarse benches/cmp_coarse.sp] \
+        [ring_job]
 }
 
 # Parameters from the logs of the characterisation jobs, in their order; written to
@@ -71,6 +72,7 @@ proc ::damfi::model_parameters {texts} {
                      [environment SIGNOFF_TEMP] $tap_volts $ring_ratio]
 
     set th [th_figures]
+    set ring [ring_settling]
     set parameters [dict merge $folders [dict create \
         taps $tap_volts \
         th_taus [dict get $th taus] th_pedestals [dict get $th pedestals] \
@@ -79,7 +81,9 @@ proc ::damfi::model_parameters {texts} {
         fine_offset [expr {1e-3 * [echoed $fine_log offset_mv]}] \
         coarse_offset_low [expr {1e-3 * [echoed $coarse_log offset_low_mv]}] \
         coarse_offset_high [expr {1e-3 * [echoed $coarse_log offset_high_mv]}] \
-        range_offset [expr {1e-3 * [echoed $coarse_log offset_pmos_mv]}]]]
+        range_offset [expr {1e-3 * [echoed $coarse_log offset_pmos_mv]}] \
+        ring_taus [dict get $ring taus] residue_tau [dict get $ring residue_tau] \
+        residue_up [dict get $ring residue_up] residue_down [dict get $ring residue_down]]]
     write_model_parameters [file join [environment SIGNOFF_DIR] damfi_model.par] $parameters
     return $parameters
 }
@@ -102,6 +106,11 @@ proc ::damfi::write_model_parameters {path parameters} {
     foreach name {fine_offset coarse_offset_low coarse_offset_high range_offset} {
         lappend lines "${name}_v 0 [dict get $parameters $name]"
     }
+    foreach tau [dict get $parameters ring_taus] m {0 1 2 3 4 5 6 7} {
+        lappend lines "ring_tau_ns $m [expr {1e9 * $tau}]"
+    }
+    lappend lines "residue_tau_ns 0 [expr {1e9 * [dict get $parameters residue_tau]}]" \
+        "residue_up 0 [dict get $parameters residue_up]" "residue_down 0 [dict get $parameters residue_down]"
     set handle [open $path w]
     puts $handle [join $lines "\n"]
     close $handle

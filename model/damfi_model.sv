@@ -13,6 +13,8 @@ module damfi_model (
   localparam real LSB = 0.8 / 64.0;
   localparam real SOURCE_REFERENCE = 1.0;   // gate level at which a tail carries I_0
   localparam int  TAP_BASE = 16;            // tap_volts[t + TAP_BASE] holds tap t, -16 to 72
+  localparam real FULL_SCALE = 0.8;         // V, the step that the residue is measured on
+  localparam int  RING_STEP = 25;           // ns between ring updates while the T/H tracks
 
   // PARAMETERS
   // Written by the model bench from block simulations at the corner; see read_parameters.
@@ -23,11 +25,20 @@ module damfi_model (
   real th_pedestal [0:2];   // LSB
   real track_delay, fine_delay, coarse_delay;   // ns after the CLK rising edge
   real fine_offset, coarse_offset_low, coarse_offset_high, range_offset;   // V
+  real ring_tau [0:7];      // ns
+  real residue_tau;         // ns
+  real residue_up, residue_down;   // share of the ring levels just after a full-scale step
 
   // STATE
   real  vh;                 // hold capacitor
   real  held;               // level that the comparators see
   real  ring [0:7];         // ring differences at the fine comparator inputs
+  real  ring_target [0:7];  // static transfer of the present vh
+  real  ring_settled [0:7]; // static transfer at the last ring update
+  real  ring_level [0:7];   // ring differences without the residue
+  real  residue;            // share by which the slow residue scales the ring
+  real  ring_time, ring_vh; // ns and V at the last ring update
+  logic ring_started;
   logic tracking;
   logic [7:0] fine, coarse;
   logic range_hi, range_lo;
@@ -44,6 +55,7 @@ module damfi_model (
     reg [8*32:1] name;
     real value;
     int seen;
+    logic [2:0] residue_seen;
     if (!$value$plusargs("parameters=%s", parameter_file)) parameter_file = "damfi_model.par";
     handle = $fopen(parameter_file, "r");
     if (handle == 0) begin
@@ -52,6 +64,8 @@ module damfi_model (
     end
     seen = 0;
     for (int t = 0; t <= 88; t++) tap_volts[t] = -1.0;
+    for (int m = 0; m < 8; m++) ring_tau[m] = -1.0;
+    residue_seen = '0;
     count = $fscanf(handle, "%s %d %f\n", name, index, value);
     while (count == 3) begin
       seen++;
@@ -73,6 +87,14 @@ module damfi_model (
         "coarse_offset_low_v":  coarse_offset_low = value;
         "coarse_offset_high_v": coarse_offset_high = value;
         "range_offset_v":     range_offset = value;
+        "ring_tau_ns":        if (index >= 0 && index < 8) ring_tau[index] = value;
+                              else begin
+                                $display("damfi_model: no ring signal %0d in %0s", index, parameter_file);
+                                $fatal(1);
+                              end
+        "residue_tau_ns":     begin residue_tau = value; residue_seen[0] = 1'b1; end
+        "residue_up":         begin residue_up = value; residue_seen[1] = 1'b1; end
+        "residue_down":       begin residue_down = value; residue_seen[2] = 1'b1; end
         default: begin
           $display("damfi_model: unknown parameter %0s in %0s", name, parameter_file);
           $fatal(1);
@@ -92,6 +114,16 @@ module damfi_model (
       $display("damfi_model: %0s lacks a folder or T/H parameter", parameter_file);
       $fatal(1);
     end
+    for (int m = 0; m < 8; m++)
+      if (ring_tau[m] <= 0.0) begin
+        $display("damfi_model: no time constant for ring signal %0d in %0s", m, parameter_file);
+        $fatal(1);
+      end
+    if (residue_seen != 3'b111 || residue_tau <= 0.0) begin
+      $display("damfi_model: %0s lacks a residue parameter", parameter_file);
+      $fatal(1);
+    end
+    ring_matrix();
   end
 
   task automatic check_tap(input int t);
@@ -138,43 +170,103 @@ module damfi_model (
   // Even node 2f carries folder f through R_L, each odd node sits midway between its neighbours,
   // and node m + 8 is the complement of node m:
   //   (1 + r) e_f = d_f + r/2 (e_f+1 + e_f-1)
+  // The ring is linear in the folder outputs, so its answer to a unit output of each folder is
+  // found once by Gauss-Seidel sweeps, and each transfer is then a 4 x 4 product.
+  real ring_columns [0:15];   // e_f for a unit d_g at 4 g + f
+
+  task automatic ring_matrix();
+    real e [0:3];
+    real up, down;
+    for (int g = 0; g < 4; g++) begin
+      for (int f = 0; f < 4; f++) e[f] = 0.0;
+      for (int sweep = 0; sweep < 200; sweep++)
+        for (int f = 0; f < 4; f++) begin
+          up = (f < 3) ? e[f + 1] : -e[0];
+          down = (f > 0) ? e[f - 1] : -e[3];
+          e[f] = (((f == g) ? 1.0 : 0.0) + ring_ratio / 2.0 * (up + down)) / (1.0 + ring_ratio);
+        end
+      for (int f = 0; f < 4; f++) ring_columns[4 * g + f] = e[f];
+    end
+  endtask
+
   task automatic ring_transfer(input real v);
     real d [0:3];
     real e [0:3];
-    real up, down;
+    for (int g = 0; g < 4; g++) d[g] = folder_output(g, v);
     for (int f = 0; f < 4; f++) begin
-      d[f] = folder_output(f, v);
-      e[f] = d[f] / (1.0 + ring_ratio);
+      e[f] = 0.0;
+      for (int g = 0; g < 4; g++) e[f] = e[f] + ring_columns[4 * g + f] * d[g];
     end
-    for (int sweep = 0; sweep < 60; sweep++)
-      for (int f = 0; f < 4; f++) begin
-        up = (f < 3) ? e[f + 1] : -e[0];
-        down = (f > 0) ? e[f - 1] : -e[3];
-        e[f] = (d[f] + ring_ratio / 2.0 * (up + down)) / (1.0 + ring_ratio);
+    for (int f = 0; f < 4; f++) begin
+      ring_target[2 * f] = e[f];
+      ring_target[2 * f + 1] = (e[f] + ((f < 3) ? e[f + 1] : -e[0])) / 2.0;
+    end
+  endtask
+
+  // RING SETTLING
+  // Each ring signal follows the static transfer of vh with its own time constant:
+  //   tau_m dy_m/dt = s_m(vh) - y_m
+  // solved exactly for a transfer that moves linearly between two updates. Every move of vh also
+  // adds to the slow residue, which scales the whole ring as (1 + r) and decays with its own
+  // time constant:
+  //   r <- r e^(-dt / tau_r) + k |dvh| / FULL_SCALE,   k = residue_up or residue_down
+  task automatic ring_advance(input real v);
+    real span, decay, lag, change;
+    if (!ring_started || v != ring_vh) ring_transfer(v);
+    if (!ring_started) begin
+      ring_started = 1'b1;
+      for (int m = 0; m < 8; m++) begin
+        ring_settled[m] = ring_target[m];
+        ring_level[m] = ring_target[m];
       end
-    for (int f = 0; f < 4; f++) begin
-      ring[2 * f] = e[f];
-      ring[2 * f + 1] = (e[f] + ((f < 3) ? e[f + 1] : -e[0])) / 2.0;
+      residue = 0.0;
+      ring_time = $realtime;
+      ring_vh = v;
+      return;
     end
+    span = $realtime - ring_time;
+    for (int m = 0; m < 8; m++) begin
+      if (span > 0.0) begin
+        decay = $exp(-span / ring_tau[m]);
+        lag = (ring_target[m] - ring_settled[m]) * ring_tau[m] / span;
+        ring_level[m] = ring_target[m] - lag + (ring_level[m] - ring_settled[m] + lag) * decay;
+      end else begin
+        ring_level[m] = ring_level[m] + ring_target[m] - ring_settled[m];
+      end
+      ring_settled[m] = ring_target[m];
+    end
+    change = v - ring_vh;
+    residue = residue * $exp(-span / residue_tau)
+        + ((change > 0.0) ? residue_up : residue_down) * ((change > 0.0) ? change : -change) / FULL_SCALE;
+    ring_time = $realtime;
+    ring_vh = v;
   endtask
 
   // TRACK AND HOLD
   // First order toward vin with the measured time constant, exact for an input that moves
   // linearly over each 1 ns step; the pedestal lands when the switch opens.
   real previous_vin;
+  int  tracked;             // ns since the switch closed
   initial begin
     vh = VREFN;
     held = VREFN;
     tracking = 1'b0;
     previous_vin = VREFN;
+    ring_started = 1'b0;
+    tracked = 0;
     #0.5;
     forever begin
       real tau, slope, decay;
       if (tracking) begin
+        if (tracked == 0) ring_advance(vh);
         tau = across_range(vh, th_tau[0], th_tau[1], th_tau[2]);
         slope = vin - previous_vin;
         decay = $exp(-1.0 / tau);
         vh = vin - slope * tau + (vh - previous_vin + slope * tau) * decay;
+        tracked++;
+        if (tracked % RING_STEP == 0) ring_advance(vh);
+      end else begin
+        tracked = 0;
       end
       previous_vin = vin;
       #1;
@@ -185,6 +277,7 @@ module damfi_model (
     tracking = 1'b0;
     held = vh + LSB * across_range(vh, th_pedestal[0], th_pedestal[1], th_pedestal[2]);
     vh = held;
+    ring_advance(held);
   end
 
   always @(posedge clk) begin
@@ -198,8 +291,11 @@ module damfi_model (
   // COMPARATORS
   // Each adds its measured offset; no random mismatch.
   task automatic fine_decisions();
-    ring_transfer(held);
-    for (int m = 0; m < 8; m++) fine[m] = (ring[m] > fine_offset);
+    ring_advance(held);
+    for (int m = 0; m < 8; m++) begin
+      ring[m] = ring_level[m] * (1.0 + residue);
+      fine[m] = (ring[m] > fine_offset);
+    end
   endtask
 
   function automatic real coarse_offset(input real level);

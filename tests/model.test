@@ -13,7 +13,7 @@ file delete -force $folder
 file mkdir $folder
 set env(SIGNOFF_DIR) $folder
 
-# An ideal converter: taps on the straight line, no pedestal, no offset, a fast T/H.
+# An ideal converter: taps on the straight line, no pedestal, no offset, a fast T/H and ring.
 proc ideal_parameters {} {
     set taps [dict create]
     foreach tap [damfi::ladder_taps] {
@@ -22,7 +22,8 @@ proc ideal_parameters {} {
     dict create thermal_voltage 0.025865 slope_factor 1.4 amplitude_v 0.07 tail_g1 0.0 tail_g2 0.0 \
         ring_ratio 1.0 taps $taps th_taus {10e-9 10e-9 10e-9} th_pedestals {0.0 0.0 0.0} \
         track_delay 40e-9 fine_delay 1e-9 coarse_delay 30e-9 fine_offset 0.0 coarse_offset_low 0.0 \
-        coarse_offset_high 0.0 range_offset 0.0
+        coarse_offset_high 0.0 range_offset 0.0 ring_taus [lrepeat 8 1e-9] residue_tau 500e-9 \
+        residue_up 0.0 residue_down 0.0
 }
 
 proc write_file {name text} {
@@ -82,6 +83,38 @@ test model-7 {a garbled value fails} -body {
     catch {damfi::model_steps garbled {1.0} {1.0 1.0}} message
     write_file damfi_model.par $ideal
     list [string match {the model failed on garbled*} $message] [string match {*unreadable line*} [read_file garbled.log]]
+} -result {1 1}
+
+test model-8 {a slow ring reads the sample after a full-scale step from the last level} -body {
+    set parameters [ideal_parameters]
+    dict set parameters ring_taus [lrepeat 8 1e-6]
+    damfi::write_model_parameters [file join $folder damfi_model.par] $parameters
+    set run [damfi::model_steps slow [lrepeat 8 1.04375] {0.60625 0.60625}]
+    write_file damfi_model.par $ideal
+    set codes [dict get $run codes]
+    list [expr {[lindex $codes 0] != 35}] [lindex $codes end]
+} -result {1 35}
+test model-9 {the residue scales the ring and moves no transition} -body {
+    set parameters [ideal_parameters]
+    dict set parameters residue_up 0.5
+    dict set parameters residue_down -0.5
+    damfi::write_model_parameters [file join $folder damfi_model.par] $parameters
+    set levels {0.60625 1.39375 0.60625 1.39375 1.015625 1.021875 0.984375}
+    set run [damfi::model_steps scaled $levels {1.0 1.0}]
+    write_file damfi_model.par $ideal
+    dict get $run codes
+} -result {0 63 0 63 33 33 30}
+test model-10 {a missing ring time constant fails} -body {
+    write_file damfi_model.par [regsub -line {^ring_tau_ns 3 .*$} $ideal ""]
+    catch {damfi::model_steps untimed {1.0} {1.0 1.0}} message
+    write_file damfi_model.par $ideal
+    list [string match {the model failed on untimed*} $message] [string match {*no time constant for ring signal 3 *} [read_file untimed.log]]
+} -result {1 1}
+test model-11 {a missing residue fails} -body {
+    write_file damfi_model.par [regsub -line {^residue_down 0 .*$} $ideal ""]
+    catch {damfi::model_steps residual {1.0} {1.0 1.0}} message
+    write_file damfi_model.par $ideal
+    list [string match {the model failed on residual*} $message] [string match {*lacks a residue parameter*} [read_file residual.log]]
 } -result {1 1}
 
 file delete -force $folder

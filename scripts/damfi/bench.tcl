@@ -108,6 +108,8 @@ namespace eval ::damfi {
     dict set adopted ramp {trtol 1}
     # trtol 3 turned range decisions after the large steps at tt and ss_hot
     dict set adopted overrange {trtol 1}
+    # the ramp's converter deck on steps of up to full scale
+    dict set adopted sine {trtol 1}
     # codes held at trtol 3, but the same converter's coarse decisions turned in ramp and overrange
     dict set adopted motion {trtol 1}
     # the same converter deck, whose coarse and range decisions turned at trtol 3
