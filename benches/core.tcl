@@ -39,6 +39,15 @@ set ring [damfi::ring_settling]
 set taus [dict get $ring taus]
 puts "ring time constants (ns): [lmap tau $taus {format %.1f [expr {1e9 * $tau}]}]"
 
+# the largest slow residue of a ring signal 300 ns after a full-scale step
+set decay [expr {exp(-300e-9 / [dict get $ring residue_tau])}]
+set residue [tcl::mathfunc::max {*}[lmap value [concat [dict get $ring residue_up] [dict get $ring residue_down]] {
+    expr {1e3 * abs($value) * $decay}
+}]]
+puts "slow residue 300 ns after a step up, down (mV): [lmap direction {up down} {
+    lmap value [dict get $ring residue_$direction] {format %.3f [expr {1e3 * $value * $decay}]}
+}]"
+
 damfi::print_figures [dict create \
     min_slope_mv_per_lsb [format %.3f [expr {1e3 * [tcl::mathfunc::min {*}$slopes]}]] \
     transition_rms_lsb [format %.4f [damfi::rms $errors]] \
@@ -46,6 +55,5 @@ damfi::print_figures [dict create \
     tail_headroom_v [format %.4f $headroom] \
     coarse_margin_lsb [format %.3f [tcl::mathfunc::min {*}$margins]] \
     ring_tau_ns [format %.2f [expr {1e9 * [tcl::mathfunc::max {*}$taus]}]] \
-    residue_up_pct [format %.2f [expr {100 * [dict get $ring residue_up]}]] \
-    residue_down_pct [format %.2f [expr {100 * [dict get $ring residue_down]}]] \
+    residue_mv [format %.3f $residue] \
     residue_tau_ns [format %.0f [expr {1e9 * [dict get $ring residue_tau]}]]]

@@ -146,10 +146,12 @@ proc ::damfi::ring_job {} {
 }
 
 # From the ring deck's table: the time constants (s) of the eight ring signals, and the slow residue
-# after each full-scale step as a share of the ring's levels. The residue scales every ring signal
-# alike, as a change of the tail current would, so their sum, each signed as it settles, is fitted
-# to c (1 + r e^(-t / tau)) through three points 0.3, 1.1 and 1.9 us after the step, which needs
-# no settled final value.
+# of each after the full-scale steps up and down (V, extrapolated to the step). The sixteen residues
+# share one time constant, found from their sum, each signed as it decays, at three points 0.5, 1.2
+# and 1.9 us after its step: with x = e^(-0.7 us / tau), x = (u2 - u3) / (u1 - u2), which needs
+# no settled final value. Each signal's own final value then follows from the same three points.
+# The first point lies past the strobe of a sample held right after the step, because until about
+# 400 ns the ring's own decay and faster parts of the residue still add to it.
 proc ::damfi::ring_settling {} {
     variable ring_start
     variable ring_spacing
@@ -168,35 +170,35 @@ proc ::damfi::ring_settling {} {
         lappend taus [decay_tau $time $values $step 40e-9 120e-9 $final]
     }
 
-    set first 0.3e-6
-    set spacing 0.8e-6
-    set residues {}
-    set residue_taus {}
+    # residues
+    set first 0.5e-6
+    set spacing 0.7e-6
+    set readings {}
     foreach k {1 2} {
         set step [expr {$ring_start + 8 * $ring_spacing + $k * $residue_spacing}]
         set points [lmap i {0 1 2} {expr {$step + $first + $i * $spacing}}]
-        set sum {0.0 0.0 0.0}
-        foreach values $signals {
-            set late [value_at $time $values [lindex $points 2]]
-            set sign [expr {$late < 0 ? -1.0 : 1.0}]
-            set sum [lmap part $sum t $points {expr {$part + $sign * [value_at $time $values $t]}}]
-        }
-        lassign $sum u1 u2 u3
-        if {$u1 == $u2} {
-            error "the ring shows no slow residue after the full-scale step at [format %.1f [expr {1e6 * $step}]] us"
-        }
-        set ratio [expr {($u2 - $u3) / ($u1 - $u2)}]
-        if {$ratio <= 0 || $ratio >= 1} {
-            error "the ring's residue after the full-scale step at [format %.1f [expr {1e6 * $step}]] us does not decay as one exponential"
-        }
-        set tau [expr {-$spacing / log($ratio)}]
-        set settled [expr {$u3 - ($u2 - $u3) * $ratio / (1.0 - $ratio)}]
-        lappend residue_taus $tau
-        lappend residues [expr {($u1 - $settled) / $settled * exp($first / $tau)}]
+        lappend readings [lmap values $signals {lmap t $points {value_at $time $values $t}}]
     }
-    lassign $residues up down
-    dict create taus $taus residue_up $up residue_down $down \
-        residue_tau [expr {([lindex $residue_taus 0] + [lindex $residue_taus 1]) / 2.0}]
+    set sum {0.0 0.0 0.0}
+    foreach reading [concat {*}$readings] {
+        set sign [expr {[lindex $reading 0] < [lindex $reading 2] ? -1.0 : 1.0}]
+        set sum [lmap part $sum value $reading {expr {$part + $sign * $value}}]
+    }
+    lassign $sum u1 u2 u3
+    set ratio [expr {$u1 == $u2 ? 0.0 : ($u2 - $u3) / ($u1 - $u2)}]
+    if {$ratio <= 0 || $ratio >= 1} {
+        error "the ring's residue after the full-scale steps does not decay as one exponential"
+    }
+    set tau [expr {-$spacing / log($ratio)}]
+    set result [dict create taus $taus residue_tau $tau]
+    foreach direction {up down} steps $readings {
+        dict set result residue_$direction [lmap reading $steps {
+            lassign $reading v1 v2 v3
+            set settled [expr {$v3 - ($v2 - $v3) * $ratio / (1.0 - $ratio)}]
+            expr {($v1 - $settled) * exp($first / $tau)}
+        }]
+    }
+    return $result
 }
 
 # Common sources of the 44 pairs, which are the drains of the folder tails. The extracted core is

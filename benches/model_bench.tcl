@@ -109,8 +109,12 @@ proc ::damfi::write_model_parameters {path parameters} {
     foreach tau [dict get $parameters ring_taus] m {0 1 2 3 4 5 6 7} {
         lappend lines "ring_tau_ns $m [expr {1e9 * $tau}]"
     }
-    lappend lines "residue_tau_ns 0 [expr {1e9 * [dict get $parameters residue_tau]}]" \
-        "residue_up 0 [dict get $parameters residue_up]" "residue_down 0 [dict get $parameters residue_down]"
+    lappend lines "residue_tau_ns 0 [expr {1e9 * [dict get $parameters residue_tau]}]"
+    foreach direction {up down} {
+        foreach volts [dict get $parameters residue_$direction] m {0 1 2 3 4 5 6 7} {
+            lappend lines "residue_${direction}_v $m $volts"
+        }
+    }
     set handle [open $path w]
     puts $handle [join $lines "\n"]
     close $handle

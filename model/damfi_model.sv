@@ -27,7 +27,8 @@ module damfi_model (
   real fine_offset, coarse_offset_low, coarse_offset_high, range_offset;   // V
   real ring_tau [0:7];      // ns
   real residue_tau;         // ns
-  real residue_up, residue_down;   // share of the ring levels just after a full-scale step
+  real residue_up [0:7];    // V on each ring signal just after a full-scale step up
+  real residue_down [0:7];  // V, the same after a step down
 
   // STATE
   real  vh;                 // hold capacitor
@@ -36,7 +37,7 @@ module damfi_model (
   real  ring_target [0:7];  // static transfer of the present vh
   real  ring_settled [0:7]; // static transfer at the last ring update
   real  ring_level [0:7];   // ring differences without the residue
-  real  residue;            // share by which the slow residue scales the ring
+  real  residue [0:7];      // slow residue on each ring signal
   real  ring_time, ring_vh; // ns and V at the last ring update
   logic ring_started;
   logic tracking;
@@ -55,7 +56,7 @@ module damfi_model (
     reg [8*32:1] name;
     real value;
     int seen;
-    logic [2:0] residue_seen;
+    logic [15:0] residue_seen;
     if (!$value$plusargs("parameters=%s", parameter_file)) parameter_file = "damfi_model.par";
     handle = $fopen(parameter_file, "r");
     if (handle == 0) begin
@@ -65,6 +66,7 @@ module damfi_model (
     seen = 0;
     for (int t = 0; t <= 88; t++) tap_volts[t] = -1.0;
     for (int m = 0; m < 8; m++) ring_tau[m] = -1.0;
+    residue_tau = -1.0;
     residue_seen = '0;
     count = $fscanf(handle, "%s %d %f\n", name, index, value);
     while (count == 3) begin
@@ -87,14 +89,16 @@ module damfi_model (
         "coarse_offset_low_v":  coarse_offset_low = value;
         "coarse_offset_high_v": coarse_offset_high = value;
         "range_offset_v":     range_offset = value;
-        "ring_tau_ns":        if (index >= 0 && index < 8) ring_tau[index] = value;
-                              else begin
-                                $display("damfi_model: no ring signal %0d in %0s", index, parameter_file);
-                                $fatal(1);
+        "ring_tau_ns":        if (ring_index(index)) ring_tau[index] = value;
+        "residue_tau_ns":     residue_tau = value;
+        "residue_up_v":       if (ring_index(index)) begin
+                                residue_up[index] = value;
+                                residue_seen[index] = 1'b1;
                               end
-        "residue_tau_ns":     begin residue_tau = value; residue_seen[0] = 1'b1; end
-        "residue_up":         begin residue_up = value; residue_seen[1] = 1'b1; end
-        "residue_down":       begin residue_down = value; residue_seen[2] = 1'b1; end
+        "residue_down_v":     if (ring_index(index)) begin
+                                residue_down[index] = value;
+                                residue_seen[index + 8] = 1'b1;
+                              end
         default: begin
           $display("damfi_model: unknown parameter %0s in %0s", name, parameter_file);
           $fatal(1);
@@ -119,12 +123,19 @@ module damfi_model (
         $display("damfi_model: no time constant for ring signal %0d in %0s", m, parameter_file);
         $fatal(1);
       end
-    if (residue_seen != 3'b111 || residue_tau <= 0.0) begin
+    if (residue_seen != 16'hffff || residue_tau <= 0.0) begin
       $display("damfi_model: %0s lacks a residue parameter", parameter_file);
       $fatal(1);
     end
     ring_matrix();
   end
+
+  function automatic logic ring_index(input int m);
+    if (m >= 0 && m < 8) return 1'b1;
+    $display("damfi_model: no ring signal %0d in %0s", m, parameter_file);
+    $fatal(1);
+    return 1'b0;
+  endfunction
 
   task automatic check_tap(input int t);
     if (tap_volts[t + TAP_BASE] < 0.0) begin
@@ -207,9 +218,9 @@ module damfi_model (
   // Each ring signal follows the static transfer of vh with its own time constant:
   //   tau_m dy_m/dt = s_m(vh) - y_m
   // solved exactly for a transfer that moves linearly between two updates. Every move of vh also
-  // adds to the slow residue, which scales the whole ring as (1 + r) and decays with its own
-  // time constant:
-  //   r <- r e^(-dt / tau_r) + k |dvh| / FULL_SCALE,   k = residue_up or residue_down
+  // adds to the slow residue of each signal, which decays with its own time constant:
+  //   r_m <- r_m e^(-dt / tau_r) + k_m |dvh| / FULL_SCALE,   k_m = residue_up or residue_down
+  // The comparators see y_m + r_m.
   task automatic ring_advance(input real v);
     real span, decay, lag, change;
     if (!ring_started || v != ring_vh) ring_transfer(v);
@@ -219,7 +230,7 @@ module damfi_model (
         ring_settled[m] = ring_target[m];
         ring_level[m] = ring_target[m];
       end
-      residue = 0.0;
+      for (int m = 0; m < 8; m++) residue[m] = 0.0;
       ring_time = $realtime;
       ring_vh = v;
       return;
@@ -236,8 +247,10 @@ module damfi_model (
       ring_settled[m] = ring_target[m];
     end
     change = v - ring_vh;
-    residue = residue * $exp(-span / residue_tau)
-        + ((change > 0.0) ? residue_up : residue_down) * ((change > 0.0) ? change : -change) / FULL_SCALE;
+    decay = $exp(-span / residue_tau);
+    for (int m = 0; m < 8; m++)
+      residue[m] = residue[m] * decay
+          + ((change > 0.0) ? residue_up[m] * change : -residue_down[m] * change) / FULL_SCALE;
     ring_time = $realtime;
     ring_vh = v;
   endtask
@@ -293,7 +306,7 @@ module damfi_model (
   task automatic fine_decisions();
     ring_advance(held);
     for (int m = 0; m < 8; m++) begin
-      ring[m] = ring_level[m] * (1.0 + residue);
+      ring[m] = ring_level[m] + residue[m];
       fine[m] = (ring[m] > fine_offset);
     end
   endtask

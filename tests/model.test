@@ -23,7 +23,7 @@ proc ideal_parameters {} {
         ring_ratio 1.0 taps $taps th_taus {10e-9 10e-9 10e-9} th_pedestals {0.0 0.0 0.0} \
         track_delay 40e-9 fine_delay 1e-9 coarse_delay 30e-9 fine_offset 0.0 coarse_offset_low 0.0 \
         coarse_offset_high 0.0 range_offset 0.0 ring_taus [lrepeat 8 1e-9] residue_tau 500e-9 \
-        residue_up 0.0 residue_down 0.0
+        residue_up [lrepeat 8 0.0] residue_down [lrepeat 8 0.0]
 }
 
 proc write_file {name text} {
@@ -94,16 +94,15 @@ test model-8 {a slow ring reads the sample after a full-scale step from the last
     set codes [dict get $run codes]
     list [expr {[lindex $codes 0] != 35}] [lindex $codes end]
 } -result {1 35}
-test model-9 {the residue scales the ring and moves no transition} -body {
+test model-9 {a residue after a step down moves the next code and is gone five microseconds later} -body {
     set parameters [ideal_parameters]
-    dict set parameters residue_up 0.5
-    dict set parameters residue_down -0.5
+    dict set parameters residue_down [lrepeat 8 3e-3]
     damfi::write_model_parameters [file join $folder damfi_model.par] $parameters
-    set levels {0.60625 1.39375 0.60625 1.39375 1.015625 1.021875 0.984375}
-    set run [damfi::model_steps scaled $levels {1.0 1.0}]
+    set run [damfi::model_steps lifted [lrepeat 11 1.001] {1.39375 1.39375}]
     write_file damfi_model.par $ideal
-    dict get $run codes
-} -result {0 63 0 63 33 33 30}
+    set codes [dict get $run codes]
+    list [lindex $codes 0] [lindex $codes end]
+} -result {31 32}
 test model-10 {a missing ring time constant fails} -body {
     write_file damfi_model.par [regsub -line {^ring_tau_ns 3 .*$} $ideal ""]
     catch {damfi::model_steps untimed {1.0} {1.0 1.0}} message
@@ -111,7 +110,7 @@ test model-10 {a missing ring time constant fails} -body {
     list [string match {the model failed on untimed*} $message] [string match {*no time constant for ring signal 3 *} [read_file untimed.log]]
 } -result {1 1}
 test model-11 {a missing residue fails} -body {
-    write_file damfi_model.par [regsub -line {^residue_down 0 .*$} $ideal ""]
+    write_file damfi_model.par [regsub -line {^residue_down_v 5 .*$} $ideal ""]
     catch {damfi::model_steps residual {1.0} {1.0 1.0}} message
     write_file damfi_model.par $ideal
     list [string match {the model failed on residual*} $message] [string match {*lacks a residue parameter*} [read_file residual.log]]
