@@ -39,12 +39,15 @@ set ring [damfi::ring_settling]
 set taus [dict get $ring taus]
 puts "ring time constants (ns): [lmap tau $taus {format %.1f [expr {1e9 * $tau}]}]"
 
-# the largest slow residue of a ring signal 300 ns after a full-scale step
+# the slow residue 300 ns after a full-scale step: its share of the ring's levels and the largest
+# offset that is left on a ring signal
 set decay [expr {exp(-300e-9 / [dict get $ring residue_tau])}]
-set residue [tcl::mathfunc::max {*}[lmap value [concat [dict get $ring residue_up] [dict get $ring residue_down]] {
+set offset [tcl::mathfunc::max {*}[lmap value [concat [dict get $ring residue_up] [dict get $ring residue_down]] {
     expr {1e3 * abs($value) * $decay}
 }]]
-puts "slow residue 300 ns after a step up, down (mV): [lmap direction {up down} {
+puts "slow residue 300 ns after a step up, down: [lmap direction {up down} {
+    format %+.2f%% [expr {100 * [dict get $ring residue_gain_$direction] * $decay}]
+}] of the ring's levels, offsets (mV) [lmap direction {up down} {
     lmap value [dict get $ring residue_$direction] {format %.3f [expr {1e3 * $value * $decay}]}
 }]"
 
@@ -55,5 +58,5 @@ damfi::print_figures [dict create \
     tail_headroom_v [format %.4f $headroom] \
     coarse_margin_lsb [format %.3f [tcl::mathfunc::min {*}$margins]] \
     ring_tau_ns [format %.2f [expr {1e9 * [tcl::mathfunc::max {*}$taus]}]] \
-    residue_mv [format %.3f $residue] \
+    residue_offset_mv [format %.3f $offset] \
     residue_tau_ns [format %.0f [expr {1e9 * [dict get $ring residue_tau]}]]]

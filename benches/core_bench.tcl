@@ -146,12 +146,16 @@ proc ::damfi::ring_job {} {
 }
 
 # From the ring deck's table: the time constants (s) of the eight ring signals, and the slow residue
-# of each after the full-scale steps up and down (V, extrapolated to the step). The sixteen residues
-# share one time constant, found from their sum, each signed as it decays, at three points 0.5, 1.2
-# and 1.9 us after its step: with x = e^(-0.7 us / tau), x = (u2 - u3) / (u1 - u2), which needs
-# no settled final value. Each signal's own final value then follows from the same three points.
-# The first point lies past the strobe of a sample held right after the step, because until about
-# 400 ns the ring's own decay and faster parts of the residue still add to it.
+# after the full-scale steps up and down, extrapolated to the step. The sixteen residues share one
+# time constant, found from their sum, each signed as it decays, at three points 0.5, 1.2 and 1.9 us
+# after its step: with x = e^(-0.7 us / tau), x = (u2 - u3) / (u1 - u2), which needs no settled
+# final value. Each signal's own final value then follows from the same three points. The first
+# point lies past the strobe of a sample held right after the step, because until about 400 ns
+# the ring's own decay and faster parts of the residue still add to it.
+#
+# The part of each step's residues that is proportional to the settled levels scales the whole
+# ring, as a change of the tail current would, and moves no crossing; it is returned as a share
+# (residue_gain_up, residue_gain_down). What is left is an offset of each signal (V), which does.
 proc ::damfi::ring_settling {} {
     variable ring_start
     variable ring_spacing
@@ -192,10 +196,24 @@ proc ::damfi::ring_settling {} {
     set tau [expr {-$spacing / log($ratio)}]
     set result [dict create taus $taus residue_tau $tau]
     foreach direction {up down} steps $readings {
-        dict set result residue_$direction [lmap reading $steps {
+        set levels {}
+        set residues {}
+        foreach reading $steps {
             lassign $reading v1 v2 v3
             set settled [expr {$v3 - ($v2 - $v3) * $ratio / (1.0 - $ratio)}]
-            expr {($v1 - $settled) * exp($first / $tau)}
+            lappend levels $settled
+            lappend residues [expr {($v1 - $settled) * exp($first / $tau)}]
+        }
+        set product 0.0
+        set squares 0.0
+        foreach level $levels residue $residues {
+            set product [expr {$product + $level * $residue}]
+            set squares [expr {$squares + $level * $level}]
+        }
+        set gain [expr {$product / $squares}]
+        dict set result residue_gain_$direction $gain
+        dict set result residue_$direction [lmap level $levels residue $residues {
+            expr {$residue - $gain * $level}
         }]
     }
     return $result

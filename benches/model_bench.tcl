@@ -83,6 +83,7 @@ proc ::damfi::model_parameters {texts} {
         coarse_offset_high [expr {1e-3 * [echoed $coarse_log offset_high_mv]}] \
         range_offset [expr {1e-3 * [echoed $coarse_log offset_pmos_mv]}] \
         ring_taus [dict get $ring taus] residue_tau [dict get $ring residue_tau] \
+        residue_gain_up [dict get $ring residue_gain_up] residue_gain_down [dict get $ring residue_gain_down] \
         residue_up [dict get $ring residue_up] residue_down [dict get $ring residue_down]]]
     write_model_parameters [file join [environment SIGNOFF_DIR] damfi_model.par] $parameters
     return $parameters
@@ -109,7 +110,9 @@ proc ::damfi::write_model_parameters {path parameters} {
     foreach tau [dict get $parameters ring_taus] m {0 1 2 3 4 5 6 7} {
         lappend lines "ring_tau_ns $m [expr {1e9 * $tau}]"
     }
-    lappend lines "residue_tau_ns 0 [expr {1e9 * [dict get $parameters residue_tau]}]"
+    lappend lines "residue_tau_ns 0 [expr {1e9 * [dict get $parameters residue_tau]}]" \
+        "residue_gain_up 0 [dict get $parameters residue_gain_up]" \
+        "residue_gain_down 0 [dict get $parameters residue_gain_down]"
     foreach direction {up down} {
         foreach volts [dict get $parameters residue_$direction] m {0 1 2 3 4 5 6 7} {
             lappend lines "residue_${direction}_v $m $volts"

@@ -27,7 +27,8 @@ module damfi_model (
   real fine_offset, coarse_offset_low, coarse_offset_high, range_offset;   // V
   real ring_tau [0:7];      // ns
   real residue_tau;         // ns
-  real residue_up [0:7];    // V on each ring signal just after a full-scale step up
+  real residue_gain_up, residue_gain_down;   // share of the ring levels just after a full-scale step
+  real residue_up [0:7];    // V left on each ring signal just after a full-scale step up
   real residue_down [0:7];  // V, the same after a step down
 
   // STATE
@@ -37,7 +38,8 @@ module damfi_model (
   real  ring_target [0:7];  // static transfer of the present vh
   real  ring_settled [0:7]; // static transfer at the last ring update
   real  ring_level [0:7];   // ring differences without the residue
-  real  residue [0:7];      // slow residue on each ring signal
+  real  residue_gain;       // share by which the slow residue scales the ring
+  real  residue [0:7];      // slow residue left on each ring signal
   real  ring_time, ring_vh; // ns and V at the last ring update
   logic ring_started;
   logic tracking;
@@ -56,7 +58,7 @@ module damfi_model (
     reg [8*32:1] name;
     real value;
     int seen;
-    logic [15:0] residue_seen;
+    logic [17:0] residue_seen;
     if (!$value$plusargs("parameters=%s", parameter_file)) parameter_file = "damfi_model.par";
     handle = $fopen(parameter_file, "r");
     if (handle == 0) begin
@@ -91,6 +93,8 @@ module damfi_model (
         "range_offset_v":     range_offset = value;
         "ring_tau_ns":        if (ring_index(index)) ring_tau[index] = value;
         "residue_tau_ns":     residue_tau = value;
+        "residue_gain_up":    begin residue_gain_up = value; residue_seen[16] = 1'b1; end
+        "residue_gain_down":  begin residue_gain_down = value; residue_seen[17] = 1'b1; end
         "residue_up_v":       if (ring_index(index)) begin
                                 residue_up[index] = value;
                                 residue_seen[index] = 1'b1;
@@ -123,7 +127,7 @@ module damfi_model (
         $display("damfi_model: no time constant for ring signal %0d in %0s", m, parameter_file);
         $fatal(1);
       end
-    if (residue_seen != 16'hffff || residue_tau <= 0.0) begin
+    if (residue_seen != '1 || residue_tau <= 0.0) begin
       $display("damfi_model: %0s lacks a residue parameter", parameter_file);
       $fatal(1);
     end
@@ -218,9 +222,11 @@ module damfi_model (
   // Each ring signal follows the static transfer of vh with its own time constant:
   //   tau_m dy_m/dt = s_m(vh) - y_m
   // solved exactly for a transfer that moves linearly between two updates. Every move of vh also
-  // adds to the slow residue of each signal, which decays with its own time constant:
-  //   r_m <- r_m e^(-dt / tau_r) + k_m |dvh| / FULL_SCALE,   k_m = residue_up or residue_down
-  // The comparators see y_m + r_m.
+  // adds to the slow residue, a share g of the ring's levels and an offset r_m of each signal,
+  // which decay with their own time constant:
+  //   g   <- g e^(-dt / tau_r) + k |dvh| / FULL_SCALE,     k = residue_gain_up or _down
+  //   r_m <- r_m e^(-dt / tau_r) + k_m |dvh| / FULL_SCALE, k_m = residue_up or residue_down
+  // The comparators see (1 + g) y_m + r_m.
   task automatic ring_advance(input real v);
     real span, decay, lag, change;
     if (!ring_started || v != ring_vh) ring_transfer(v);
@@ -231,6 +237,7 @@ module damfi_model (
         ring_level[m] = ring_target[m];
       end
       for (int m = 0; m < 8; m++) residue[m] = 0.0;
+      residue_gain = 0.0;
       ring_time = $realtime;
       ring_vh = v;
       return;
@@ -248,6 +255,8 @@ module damfi_model (
     end
     change = v - ring_vh;
     decay = $exp(-span / residue_tau);
+    residue_gain = residue_gain * decay
+        + ((change > 0.0) ? residue_gain_up * change : -residue_gain_down * change) / FULL_SCALE;
     for (int m = 0; m < 8; m++)
       residue[m] = residue[m] * decay
           + ((change > 0.0) ? residue_up[m] * change : -residue_down[m] * change) / FULL_SCALE;
@@ -306,7 +315,7 @@ module damfi_model (
   task automatic fine_decisions();
     ring_advance(held);
     for (int m = 0; m < 8; m++) begin
-      ring[m] = ring_level[m] + residue[m];
+      ring[m] = ring_level[m] * (1.0 + residue_gain) + residue[m];
       fine[m] = (ring[m] > fine_offset);
     end
   endtask

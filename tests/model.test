@@ -23,6 +23,7 @@ proc ideal_parameters {} {
         ring_ratio 1.0 taps $taps th_taus {10e-9 10e-9 10e-9} th_pedestals {0.0 0.0 0.0} \
         track_delay 40e-9 fine_delay 1e-9 coarse_delay 30e-9 fine_offset 0.0 coarse_offset_low 0.0 \
         coarse_offset_high 0.0 range_offset 0.0 ring_taus [lrepeat 8 1e-9] residue_tau 500e-9 \
+        residue_gain_up 0.0 residue_gain_down 0.0 \
         residue_up [lrepeat 8 0.0] residue_down [lrepeat 8 0.0]
 }
 
@@ -103,6 +104,15 @@ test model-9 {a residue after a step down moves the next code and is gone five m
     set codes [dict get $run codes]
     list [lindex $codes 0] [lindex $codes end]
 } -result {31 32}
+test model-12 {a residue that scales the ring moves no transition} -body {
+    set parameters [ideal_parameters]
+    dict set parameters residue_gain_up 0.5
+    dict set parameters residue_gain_down -0.5
+    damfi::write_model_parameters [file join $folder damfi_model.par] $parameters
+    set run [damfi::model_steps scaled {0.60625 1.39375 1.001 1.39375 0.999 0.60625 1.001} {1.0 1.0}]
+    write_file damfi_model.par $ideal
+    dict get $run codes
+} -result {0 63 32 63 31 0 32}
 test model-10 {a missing ring time constant fails} -body {
     write_file damfi_model.par [regsub -line {^ring_tau_ns 3 .*$} $ideal ""]
     catch {damfi::model_steps untimed {1.0} {1.0 1.0}} message

@@ -113,8 +113,8 @@ from the comparison in `doc/design_notes.rst` (Simulator settings against trtol 
 
 | Bench | Corners | One run | In the whole run |
 |---|---|---|---|
-| ramp, four 32-sample segments side by side, then the model's four characterisation decks | tt, ss_cold, ss_hot, ff_hot | 16 to 17 min a segment, then about 8 min | 38 to 39 min |
-| model, four characterisation decks, then the model on a 4096-sample ramp and a 4096-point sine | ss_cold | 6 min | 6 min |
+| ramp, four 32-sample segments side by side, then the model's five characterisation decks | tt, ss_cold, ss_hot, ff_hot | 16 to 17 min a segment, then about 8 min | 38 to 39 min |
+| model, five characterisation decks, then the model on a 4096-sample ramp and a 4096-point sine | ss_cold | 6 min | 6 min |
 | mismatch, 76 levels at 5 MHz over taps 23 to 41, trtol 3 | tt, 20 samples | 10 to 11 min a sample | 9 to 10 min a sample, 23 min for the first three |
 | power, 20 conversions with the kit-cell encoder | tt | 20 min | 37 min |
 | overrange, 18 samples of the whole converter | tt, ss_hot, ff_hot | 8 to 11 min | 7 min |
@@ -127,6 +127,7 @@ from the comparison in `doc/design_notes.rst` (Simulator settings against trtol 
 | flow (OpenROAD on 2 cores) | once | 3.2 min | 2 min |
 | planted faults (bias start-up at every corner, encoder, the model at ss_cold) | | | 6 min, at the end |
 | wakeup, noise | every corner | under 1 min | not run by `signoff run` |
+| sine, three segments of 22 samples side by side, then the model's decks | ss_cold, tt (`make sine`) | | not run by `signoff run` |
 | `signoff run signoff/damfi_core.toml` (DRC, LVS, ring row, fault) | every corner | 40 s | |
 
 ## Set-up
@@ -146,6 +147,7 @@ work:
 | `make ramp` | the whole converter on transistors on the 128-sample ramp at typical, with each sample's ideal, transistor and model code |
 | `make flow` | the encoder through the stock OpenROAD flow into `build/flow/` |
 | `make noise` | the input-referred noise estimate from `.noise` at typical |
+| `make sine` | a 64-sample sine at 968.75 kHz on the transistors and on the model at ss_cold and tt, with each sample's codes, the share of equal codes, the largest difference and both SINADs (three cores, about 35 minutes a corner) |
 | `make layout` | draws the core into `build/layout/` and redraws its picture |
 | `make crossed` | each block's shortest bench at the crossed corners of `signoff/crossed/damfi_crossed.toml` (outside CI, results in `doc/design_notes.rst`) |
 | `make tolerance` | each converter and core bench at trtol 1 and at candidate simulator settings, into `build/tolerance/`, with every code and figure that differs and the Newton iterations and time points of each run (`build/tolerance/summary.txt`); BENCHES, CORNERS, CANDIDATES and SAMPLES narrow it, `-j` sets the cores (default 8); a run made at the same commit with the same settings and samples is kept |
