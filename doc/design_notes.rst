@@ -418,11 +418,12 @@ Real-number model
 -----------------
 
 ``model/damfi_model.sv`` computes each folder as a sum of tanh pairs on its taps, solves the ring
-for the eight comparator inputs, and sends the decisions through ``rtl/damfi_encoder.sv``. Its
-parameters come from four decks that the ``model`` and ``ramp`` benches run at their own corner:
-the core's DC transfer on the extracted netlist (slow ramp of the held node, every tap saved),
-the T/H on the core, and one fine and one coarse comparator without mismatch
-(``benches/model_bench.tcl``, ``scripts/damfi/folding.tcl``).
+for the eight comparator inputs, lets the ring settle toward that transfer, and sends the
+decisions through ``rtl/damfi_encoder.sv``. Its parameters come from five decks that the
+``model``, ``ramp`` and ``sine`` benches run at their own corner: the core's DC transfer on the
+extracted netlist (slow ramp of the held node, every tap saved), the T/H on the core, one fine
+and one coarse comparator without mismatch, and the ring deck of the ``core`` bench
+(``benches/model_bench.tcl``, ``scripts/damfi/folding.tcl``, ``benches/core_bench.tcl``).
 
 - With the ladder's ideal taps, ideal tail currents and a fitted slope factor, the model's
   transitions missed the fold-by-fold pattern of the core's (+0.3 LSB in the first fold, -0.2 in
@@ -445,9 +446,123 @@ the T/H on the core, and one fine and one coarse comparator without mismatch
   128 ramp samples at tt, ss_cold, ss_hot and ff_hot, and never differ by more than one code.
   At ss_cold the model gives an INL of 0.33 LSB and a SINAD of 37.2 dB. With one ladder unit
   drawn at twice its length (fault ``ladder_long_unit``) its INL rises to 0.75 LSB.
-- The model leaves out the ring's settling after the hold edge (``folder_settling``), the
-  comparators' kickback and input motion, and every random mismatch. Its SINAD is therefore a
-  figure of the static transfer and the T/H.
+- The model leaves out the comparators' kickback and input motion and every random mismatch.
+
+**Ring settling.** Each ring signal follows the static transfer of the held node with its own
+time constant, as a first-order lag that is updated every 25 ns while the T/H tracks, at the hold
+edge and at the strobe. On top of it sits a slow residue. Every move of the held node adds to it
+in proportion to the size of the move, with separate weights for steps up and down, and it
+decays with one time constant. The ring deck of the ``core`` bench supplies both. After its eight
+1 LSB steps it now holds the held node, driven through 100 Ohm, at 0.6 V, then 1.4 V, then 0.6 V
+for 2 us each. The residue is fitted through three points 0.5, 1.2 and 1.9 us after each
+full-scale step, which needs no settled final value.
+
+- The held node moves when the T/H switch closes, about 40 to 57 ns after the rising edge, not at
+  the hold edge. A sample therefore reaches the fine strobe about 460 ns after the held node
+  moved, where the ring's own decay (41 to 49 ns) has left about e^-10 of the step. Only the
+  slow residue is left to matter at the strobe.
+- At ss_cold the residue scales every ring signal alike, 2.1 % of its level 460 ns after a step
+  up to 1.4 V and -2.9 % after a step down to 0.6 V, as a change of the tail current would. A
+  share of the ring's levels was therefore the first form of the term. At ss_hot the residue
+  differs from signal to signal (from +0.13 to -0.09 mV 460 ns after the step up), the sum of the
+  signals does not decay as one exponential from 0.3 us, and that fit failed.
+- An offset on each signal, fitted from 0.5 us, then worked at every corner. On the sine below it
+  read two more samples wrong at ss_cold than the share did, because a residue that only scales
+  the ring moves no crossing, while taken as an offset it moved them by up to 0.4 mV, about
+  0.08 LSB.
+- The residue of each step is now split in two. The part proportional to the settled levels
+  scales the ring, and the rest is an offset of each signal. At ss_cold almost all of it is the
+  share, and at the hot corners offsets of up to 0.39 mV remain, rising across the eight signals
+  as a kicked ladder would leave them.
+
+The ring deck of commit b3e22de gave these parameters on the netlists of run ci-9424bf0, with the
+extracted core. The share and the offset are those at 460 ns after a full-scale step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ring time constants
+     - Residue time constant
+     - Share after a step up, down
+     - Largest offset
+   * - tt
+     - 40.6 to 41.6 ns
+     - 492 ns
+     - +1.2 %, -2.0 %
+     - 0.12 mV
+   * - ss_cold
+     - 44.5 to 45.8 ns
+     - 539 ns
+     - +2.2 %, -3.0 %
+     - 0.02 mV
+   * - ss_hot
+     - 48.0 to 49.5 ns
+     - 1045 ns
+     - +1.0 %, -2.3 %
+     - 0.27 mV
+   * - ff_hot
+     - 37.4 to 38.2 ns
+     - 789 ns
+     - +1.0 %, -1.6 %
+     - 0.39 mV
+
+The steps add 6 us to the ring deck. At ss_cold it took 16,284 Newton iterations and 6,962
+time points against 13,237 and 5,716 before, and its eight time constants did not change
+(45.78 ns at most). The ``core`` bench now prints the residue too. At ss_cold (commit b3e22de,
+extracted core) it reads +2.96 % of the ring's levels 300 ns after the step up and -4.00 % after
+the step down, offsets of at most 0.033 mV and a time constant of 539 ns.
+
+With the settling term the model reads the same codes as before on every sample of the 128-sample
+ramp at all four corners, against the transistor codes of run ci-9424bf0: 99.22, 99.22, 97.66 and
+96.09 % equal at tt, ss_cold, ss_hot and ff_hot, never more than one code apart. The ramp moves by
+half an LSB a sample, so it hardly exercises the term. At ss_cold the model bench (commit
+b3e22de) gives an INL of 0.33 LSB and a SINAD of 37.16 dB at 989.7 kHz, against 37.17 dB without
+the term in run ci-9424bf0. Ten of the 4096 codes of its sine change, each by one code. The
+settling that ``folder_settling`` measures 150 ns after a step is largely gone by the strobe, so
+the model's SINAD stays a figure of the static transfer and the T/H.
+
+**Sine near Nyquist.** The ``sine`` bench (``make sine``) converts 64 samples of a coherent sine
+of 31 cycles (968.75 kHz at 2 MS/s, 0.1 dB under full scale) on the whole converter and on the
+model characterised in the same run, so that consecutive samples lie up to 63 codes apart. The
+transistors run as three segments side by side, each warmed up by the two samples that precede it
+in the sine. A phase of half a sample step keeps every sample at least 0.13 LSB from an ideal
+transition. It also makes the samples equal in pairs, and each pair is reached by two different
+steps. The same samples through an ideal quantizer give 40.92 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Equal codes
+     - Largest difference
+     - SINAD, transistors
+     - SINAD, model
+   * - ss_cold
+     - 62 of 64 (96.88 %)
+     - 1
+     - 38.60 dB
+     - 39.69 dB
+   * - tt
+     - 62 of 64 (96.88 %)
+     - 1
+     - 38.60 dB
+     - 39.69 dB
+
+The run is ``make sine`` at commit b3e22de with the extracted core. Both corners read the same 64
+codes, and at both the two samples that differ are 0.6277 V (2.22 LSB), after steps down from
+1.3836 and 1.3575 V. The transistors read 1 and the model 2. Held without a step at ss_cold (a
+converter deck of five samples at 0.6277 V and 0.5 mV either side, same netlists) the transistors
+read 2, so the step down costs them more than 0.22 LSB, and in the direction of an overshoot, not
+of a lag. The ring deck shows nothing of that size after its step down to 0.6 V, so the model
+misses it. The deck drives the held node through 100 Ohm with the clock stopped, while in the
+converter the T/H, the strobes and the coarse comparators take part, and the cause is not found.
+The model of commit 3b55229, which has no settling term, reads the same 64 codes with the same
+parameters at both corners, so the settling term changes no code of the sine. At tt OVR was high on
+both samples at 1.3949 V (63.6 LSB), as on the last sample of the ramp at tt.
+
+Each transistor segment of 24 periods took about 60,000 Newton iterations and 13,000 time points
+at ss_cold (10 minutes of one core on a loaded machine).
 
 Encoder place and route
 -----------------------

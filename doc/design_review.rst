@@ -280,8 +280,10 @@ run that covers it, or say plainly that it is still open.
      - The model's ring moves toward each new level with the ring time constant and the slow
        residue that the core bench measures at the corner; a short coherent sine on the
        transistors is compared code by code with the model.
-     - Open, listed as ``model_settling`` in ``signoff/pending``: ``model_sinad`` and
-       ``model_ramp_match`` still run the static model.
+     - ``model_sinad`` and ``model_ramp_match`` with the settling term, and ``make sine`` at
+       ss_cold and tt, recorded in ``doc/design_notes.rst`` (Real-number model). The sine
+       still reads two samples after a step down one code lower on the transistors than on
+       the model.
    * - 27
      - major
      - At trtol 7 one time step of 3.9 ns crossed the coarse strobe's rising edge and the

@@ -127,7 +127,7 @@ from the comparison in `doc/design_notes.rst` (Simulator settings against trtol 
 | flow (OpenROAD on 2 cores) | once | 3.2 min | 2 min |
 | planted faults (bias start-up at every corner, encoder, the model at ss_cold) | | | 6 min, at the end |
 | wakeup, noise | every corner | under 1 min | not run by `signoff run` |
-| sine, three segments of 22 samples side by side, then the model's decks | ss_cold, tt (`make sine`) | | not run by `signoff run` |
+| sine, the model's five characterisation decks, then three segments of 22 samples side by side | ss_cold, tt (`make sine`) | 12 to 15 min on three cores | not run by `signoff run` |
 | `signoff run signoff/damfi_core.toml` (DRC, LVS, ring row, fault) | every corner | 40 s | |
 
 ## Set-up
@@ -147,7 +147,7 @@ work:
 | `make ramp` | the whole converter on transistors on the 128-sample ramp at typical, with each sample's ideal, transistor and model code |
 | `make flow` | the encoder through the stock OpenROAD flow into `build/flow/` |
 | `make noise` | the input-referred noise estimate from `.noise` at typical |
-| `make sine` | a 64-sample sine at 968.75 kHz on the transistors and on the model at ss_cold and tt, with each sample's codes, the share of equal codes, the largest difference and both SINADs (three cores, about 35 minutes a corner) |
+| `make sine` | a 64-sample sine at 968.75 kHz on the transistors and on the model at ss_cold and tt, with each sample's codes, the share of equal codes, the largest difference and both SINADs (three cores, about 15 minutes a corner) |
 | `make layout` | draws the core into `build/layout/` and redraws its picture |
 | `make crossed` | each block's shortest bench at the crossed corners of `signoff/crossed/damfi_crossed.toml` (outside CI, results in `doc/design_notes.rst`) |
 | `make tolerance` | each converter and core bench at trtol 1 and at candidate simulator settings, into `build/tolerance/`, with every code and figure that differs and the Newton iterations and time points of each run (`build/tolerance/summary.txt`); BENCHES, CORNERS, CANDIDATES and SAMPLES narrow it, `-j` sets the cores (default 8); a run made at the same commit with the same settings and samples is kept |
