@@ -126,5 +126,48 @@ test model-11 {a missing residue fails} -body {
     list [string match {the model failed on residual*} $message] [string match {*lacks a residue parameter*} [read_file residual.log]]
 } -result {1 1}
 
+# A ring table with known settling: signal m decays with (40 + m) ns after its 1 LSB step, then
+# each full-scale step leaves a residue of 3 % (up) or -4 % (down) of the levels and an offset of
+# (m - 3.5) x 10 uV (up) or twice that (down), all decaying with 600 ns. The offsets are chosen
+# at right angles to the levels, which is how the split assigns what is left to them.
+proc write_ring_table {} {
+    set names [list time]
+    for {set m 0} {$m < 16} {incr m} {
+        lappend names v(n$m)
+    }
+    set lines [list [join $names]]
+    for {set i 0} {$i <= 6800} {incr i} {
+        set t [expr {$i * 5e-9}]
+        set row [list $t]
+        for {set m 0} {$m < 8} {incr m} {
+            set step [expr {20e-6 + $m * 1e-6}]
+            set level [expr {$m in {0 3 4 7} ? -0.02 : -0.01}]
+            if {$t >= 30e-6} {
+                set since [expr {$t - ($t >= 32e-6 ? 32e-6 : 30e-6)}]
+                set share [expr {$t >= 32e-6 ? -0.04 : 0.03}]
+                set offset [expr {($t >= 32e-6 ? 2.0 : 1.0) * ($m - 3.5) * 1e-5}]
+                set value [expr {$level * (1.0 + $share * exp(-$since / 600e-9)) + $offset * exp(-$since / 600e-9)}]
+            } elseif {$t >= $step && $t < $step + 1e-6} {
+                set value [expr {1e-3 * exp(-($t - $step) / (40e-9 + $m * 1e-9))}]
+            } else {
+                set value 0.0
+            }
+            lappend row $value
+        }
+        lappend lines [join [concat $row [lrepeat 8 0.0]]]
+    }
+    write_file ring.txt [join $lines "\n"]
+}
+
+test model-13 {the ring's time constants, residue shares and offsets come back from a known table} -body {
+    write_ring_table
+    set ring [damfi::ring_settling]
+    list [lmap tau [dict get $ring taus] {format %.1f [expr {1e9 * $tau}]}] \
+        [format %.0f [expr {1e9 * [dict get $ring residue_tau]}]] \
+        [format %.4f [dict get $ring residue_gain_up]] [format %.4f [dict get $ring residue_gain_down]] \
+        [lmap value [dict get $ring residue_up] {format %.1f [expr {1e6 * $value}]}] \
+        [lmap value [dict get $ring residue_down] {format %.1f [expr {1e6 * $value}]}]
+} -result {{40.0 41.0 42.0 43.0 44.0 45.0 46.0 47.0} 600 0.0300 -0.0400 {-35.0 -25.0 -15.0 -5.0 5.0 15.0 25.0 35.0} {-70.0 -50.0 -30.0 -10.0 10.0 30.0 50.0 70.0}}
+
 file delete -force $folder
 cleanupTests
