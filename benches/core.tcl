@@ -33,9 +33,23 @@ set margins [damfi::fold_margins $boundaries {-4 4 12 20 28 36 44 52 60 68}]
 puts "fold boundaries (LSB): [lmap level $boundaries {format %.2f $level}]"
 puts "margins at taps -4, 4 .. 60, 68 (LSB): [lmap margin $margins {format %.2f $margin}]"
 
-# RING TIME CONSTANT
-set taus [damfi::ring_time_constants]
+# RING SETTLING
+damfi::run_decks [list [damfi::ring_job]]
+set ring [damfi::ring_settling]
+set taus [dict get $ring taus]
 puts "ring time constants (ns): [lmap tau $taus {format %.1f [expr {1e9 * $tau}]}]"
+
+# the slow residue 300 ns after a full-scale step: its share of the ring's levels and the largest
+# offset that is left on a ring signal
+set decay [expr {exp(-300e-9 / [dict get $ring residue_tau])}]
+set offset [tcl::mathfunc::max {*}[lmap value [concat [dict get $ring residue_up] [dict get $ring residue_down]] {
+    expr {1e3 * abs($value) * $decay}
+}]]
+puts "slow residue 300 ns after a step up, down: [lmap direction {up down} {
+    format %+.2f%% [expr {100 * [dict get $ring residue_gain_$direction] * $decay}]
+}] of the ring's levels, offsets (mV) [lmap direction {up down} {
+    lmap value [dict get $ring residue_$direction] {format %.3f [expr {1e3 * $value * $decay}]}
+}]"
 
 damfi::print_figures [dict create \
     min_slope_mv_per_lsb [format %.3f [expr {1e3 * [tcl::mathfunc::min {*}$slopes]}]] \
@@ -43,4 +57,6 @@ damfi::print_figures [dict create \
     transition_max_lsb [format %.4f [damfi::worst $errors]] \
     tail_headroom_v [format %.4f $headroom] \
     coarse_margin_lsb [format %.3f [tcl::mathfunc::min {*}$margins]] \
-    ring_tau_ns [format %.2f [expr {1e9 * [tcl::mathfunc::max {*}$taus]}]]]
+    ring_tau_ns [format %.2f [expr {1e9 * [tcl::mathfunc::max {*}$taus]}]] \
+    residue_offset_mv [format %.3f $offset] \
+    residue_tau_ns [format %.0f [expr {1e9 * [dict get $ring residue_tau]}]]]
