@@ -697,6 +697,17 @@ between n(k) and n(k+8) from 12.6 to 12.8 fF to 9.1 to 9.3 fF but added 1.6 to 2
 folder node, and it was not kept. What the drawing still adds to the ring time constant lies in
 the folder's own wiring and the ring's tracks, not in the routes.
 
+**Folder current.** A what-if on the schematic core with signoff's estimated wire loads (commit
+12fc279 with the change, ``core`` bench at ss_cold) raised every tail current by 1.19, through
+narrower tail diode units, and shortened the loads and ring halves to 0.84 of their length, so
+that I_t R_L stayed. The ring time constant fell from 39.5 to 36.3 ns, a ratio of 0.92 and not
+0.84, with the slope at 6.06 mV/LSB (6.19) and the tail headroom at 0.126 V (0.131). The same
+ratio on the extracted core gives about 41.6 ns, for about 17 uW more at tt (0.19 of the folders'
+91 uW). Reaching 38 ns by current alone would take about 1.4 times the folder current, some 37 uW
+more, which puts the converter near 190 uW against the 160 uW row. The levers left are area and
+offset: the folder's own wiring (75 to 83 fF on each output) and the preamplifier pair, which adds
+about 7 ns and cannot shrink while ``fine_comparator_offset`` is over its limit.
+
 Encoder
 -------
 
