@@ -335,11 +335,13 @@ run that covers it, or say plainly that it is still open.
      - major
      - At ss_hot and ff_hot 0.70625 V after 1.39375 V reads 9 for 8, and random in-range
        levels read one code high after steps of 14 to 35 codes.
-     - Not yet mended. With the tail line held the sample still reads 9 at ss_hot: it lies
-       0.65 mV from a static transition that sits 0.215 LSB low there, and the clocked
-       converter takes 0.5 mV of that. A row of in-range steps of 10 to 50 codes with no wrong
-       code at every corner is still to be built.
-     - ``overrange_wrong_codes`` (pending); the step row is listed as ``step_recovery``.
+     - The ``steps`` bench holds eleven in-range levels, each within a quarter LSB of a code
+       centre, after steps of 10 to 50 codes up and down, with the nearest transitions on all
+       eight fine comparators. The over-range sample is not mended: with the tail line held it
+       still reads 9 at ss_hot, because it lies 0.65 mV from a static transition that sits
+       0.215 LSB low there, and the clocked converter takes 0.5 mV of that.
+     - ``step_wrong_codes`` at every corner; ``overrange_wrong_codes`` at ss_hot and ff_hot
+       (pending).
    * - 33
      - minor
      - At ss_hot a 1.8 V input arriving during a hold turns on the off pfet of the T/H and moves
