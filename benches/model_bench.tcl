@@ -75,7 +75,7 @@ proc ::damfi::model_parameters {texts} {
     set ring [ring_settling]
     set parameters [dict merge $folders [dict create \
         taps $tap_volts \
-        th_taus [dict get $th taus] th_pedestals [dict get $th pedestals] \
+        th_taus [dict get $th taus] th_pedestals [dict get $th strobe_pedestals] \
         track_delay [dict get $th track_delay] fine_delay [dict get $th fine_delay] \
         coarse_delay [dict get $th coarse_delay] \
         fine_offset [expr {1e-3 * [echoed $fine_log offset_mv]}] \

@@ -38,7 +38,9 @@ proc ::damfi::th_job {} {
 }
 
 # Tracking time constants (s) and pedestals (LSB) at the three levels, and the delays (s) from the
-# CLK rising edge to the switch closing and to the fine and coarse strobes.
+# CLK rising edge to the switch closing and to the fine and coarse strobes. The pedestal is read
+# 100 ns after the hold edge; the held node still drifts by about 0.01 LSB until the strobe, so the
+# level that the fine comparators see is read again 2 ns before the next rising edge.
 proc ::damfi::th_figures {} {
     variable period
     variable th_step_delay
@@ -52,6 +54,7 @@ proc ::damfi::th_figures {} {
 
     set taus {}
     set pedestals {}
+    set strobe_pedestals {}
     foreach k {1 2 3} {
         set rise [expr {$k * $period}]
         set fall [expr {$rise + $period / 2.0}]
@@ -64,6 +67,8 @@ proc ::damfi::th_figures {} {
         lappend taus [step_tau $time $vh $start $initial $final]
         set before [value_at $time $vin [expr {$fall - 2e-9}]]
         lappend pedestals [expr {([value_at $time $vh [expr {$fall + 100e-9}]] - $before) / $lsb}]
+        set strobe [expr {$rise + $period - 2e-9}]
+        lappend strobe_pedestals [expr {([value_at $time $vh $strobe] - $before) / $lsb}]
     }
 
     set rise [expr {2 * $period}]
@@ -72,6 +77,7 @@ proc ::damfi::th_figures {} {
     foreach signal {v(track) v(strobe) v(coarse_strobe)} {
         lappend delays [expr {[rising_time $time [column $table $signal] $half $clock] - $clock}]
     }
-    return [dict create taus $taus pedestals $pedestals track_delay [lindex $delays 0] \
+    return [dict create taus $taus pedestals $pedestals strobe_pedestals $strobe_pedestals \
+                track_delay [lindex $delays 0] \
                 fine_delay [lindex $delays 1] coarse_delay [lindex $delays 2]]
 }

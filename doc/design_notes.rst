@@ -826,6 +826,21 @@ the term in run ci-9424bf0. Ten of the 4096 codes of its sine change, each by on
 settling that ``folder_settling`` measures 150 ns after a step is largely gone by the strobe, so
 the model's SINAD stays a figure of the static transfer and the T/H.
 
+**Held level at the strobe.** With the tail line on fifteen units the ``ramp`` bench at ff_hot
+(commit 1957620, extracted core) read the same 128 transistor codes as run ci-9424bf0, but the model
+agreed on only 121 of them (94.53 %, against 95 %). Swapping one parameter group at a time back to
+the values of that run showed that the pedestals alone turned samples 81 and 93. They had fallen by
+0.004 to 0.007 LSB, because the T/H deck reads the pedestal 100 ns after the hold edge, and the held
+node still drifts by 0.002 to 0.014 LSB from there to the strobe, by an amount that the tail line
+sets. The fine comparators decide on the level at the strobe, so the model now takes the held
+level 2 ns before the next rising edge from the same deck. The ``th`` rows keep the pedestal at
+100 ns. With that level the model agrees on 123 of 128 at ff_hot (96.09 %). On the
+characterisation of the ``make sine`` runs (commit 1b2cfa0) against the ramp codes of run
+ci-9424bf0 it agrees on 126 of 128 at tt and at ss_cold (127 with the pedestal at 100 ns), and on
+the data of run ci-9424bf0 at ss_hot on 125 either way. The agreement moves by a sample or two
+with a hundredth of an LSB in either direction, so ``model_ramp_match`` at ff_hot stays the row
+with the least margin.
+
 **Sine near Nyquist.** The ``sine`` bench (``make sine``) converts 64 samples of a coherent sine
 of 31 cycles (968.75 kHz at 2 MS/s, 0.1 dB under full scale) on the whole converter and on the
 model characterised in the same run, so that consecutive samples lie up to 63 codes apart. The
@@ -853,7 +868,9 @@ steps. The same samples through an ideal quantizer give 40.92 dB.
      - 38.60 dB
      - 39.69 dB
 
-The run is ``make sine`` at commit b3e22de with the extracted core. Both corners read the same 64
+The run is ``make sine`` at commit b3e22de with the extracted core, repeated at commit 1b2cfa0
+with the floor plan and the tail line on fifteen units, which gave the same codes and figures at
+both corners. Both corners read the same 64
 codes, and at both the two samples that differ are 0.6277 V (2.22 LSB), after steps down from
 1.3836 and 1.3575 V. The transistors read 1 and the model 2. Held without a step at ss_cold (a
 converter deck of five samples at 0.6277 V and 0.5 mV either side, same netlists) the transistors

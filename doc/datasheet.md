@@ -164,7 +164,7 @@ The model follows the ring's settling after each move of the held input, with th
 and the slow residue of the core at the corner. It is compared code by code with the transistors
 on a coherent sine of 31 cycles in 64 samples (968.75 kHz at 2 MS/s, 0.1 dB under full scale),
 where consecutive samples lie up to 63 codes apart. Both convert the same held samples, from
-`make sine` at commit b3e22de with the extracted core and the model characterised in the same
+`make sine` at commit 1b2cfa0 with the extracted core and the model characterised in the same
 run. The same samples through an ideal quantizer give 40.9 dB.
 
 | Corner | Equal codes | Largest difference | SINAD, transistors | SINAD, model |
