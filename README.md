@@ -118,7 +118,7 @@ from the comparison in `doc/design_notes.rst` (Simulator settings against trtol 
 | mismatch, 76 levels at 5 MHz over taps 23 to 41, trtol 3 | tt, 20 samples | 10 to 11 min a sample | 9 to 10 min a sample, 23 min for the first three |
 | power, 20 conversions with the kit-cell encoder | tt | 20 min | 37 min |
 | overrange, 18 samples of the whole converter | tt, ss_hot, ff_hot | 8 to 11 min | 7 min |
-| steps, 11 in-range samples of the whole converter after steps of 10 to 50 codes | every corner | 4.5 min | STEPS_WHOLE |
+| steps, 11 in-range samples of the whole converter after steps of 10 to 50 codes | every corner | 4.5 min | not yet timed in a whole run |
 | th | every corner | 5 min | 4 min |
 | motion | every corner | 4.5 min | 3 to 4 min |
 | core | every corner | 2.6 min | 2 min |
