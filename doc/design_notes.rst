@@ -1196,6 +1196,13 @@ the mismatch samples first. The project's rows now list the converter benches (`
 ``th``, ``motion``, ``core``) ahead of the short block decks, so that their runs no longer start
 last.
 
+The ``steps`` bench (four runs of 5 minutes) and the ring deck added to the model's
+characterisation (about 16,000 Newton iterations a corner) came in with the settling work. The
+whole ``.ci/run`` of run ci-15c7713 still took 75 minutes, against 80 in run ci-9424bf0. The ramp
+runs ended at 36 to 37 minutes against 38 to 40, and the mismatch samples after the first three
+took 7 to 9 minutes against 9 to 10. A wall time of the whole run moves by several minutes with
+the state of the machine, so the two runs show no gain from any change.
+
 Simulator settings against trtol 1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
