@@ -22,7 +22,7 @@ module damfi_model (
   real tap_volts [0:88];
   real th_level [0:2];      // V
   real th_tau [0:2];        // ns
-  real th_pedestal [0:2];   // LSB
+  real th_pedestal [0:2];   // LSB, held level at the fine strobe
   real track_delay, fine_delay, coarse_delay;   // ns after the CLK rising edge
   real fine_offset, coarse_offset_low, coarse_offset_high, range_offset;   // V
   real ring_tau [0:7];      // ns
@@ -266,7 +266,8 @@ module damfi_model (
 
   // TRACK AND HOLD
   // First order toward vin with the measured time constant, exact for an input that moves
-  // linearly over each 1 ns step; the pedestal lands when the switch opens.
+  // linearly over each 1 ns step; the pedestal, as the fine strobe sees it, lands when the switch
+  // opens.
   real previous_vin;
   int  tracked;             // ns since the switch closed
   initial begin
