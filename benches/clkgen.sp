@@ -4,9 +4,13 @@
 vsupply vdd 0 {vdd}
 vclk clksrc 0 pulse(0 {vdd} 20n 1n 1n 249n 500n)
 rclk clksrc clk 200
+vrst rst_n 0 {vdd}
+
+* POWER-DOWN, HELD LOW
+vpd pd 0 0
 
 * DEVICE UNDER TEST
-xdut clk strobe coarse_strobe track track_b clk_enc vdd 0 damfi_clkgen
+xdut clk rst_n pd strobe coarse_strobe track track_b clk_enc rst_enc_n vdd 0 damfi_clkgen
 
 * LOADS
 * Eight fine and ten coarse and range comparator strobe inputs with their wiring, the T/H

@@ -10,6 +10,9 @@ cstb strobe 0 20f
 
 * CMP_COARSE AT 0.6 V
 vsup_low vdd_low 0 {vdd}
+
+* POWER-DOWN, HELD LOW
+vpd pd 0 0
 vcm_low cm_low 0 0.6
 vdp_low fp_low cm_low dc 0
 vdn_low cm_low fn_low dc 0
@@ -18,7 +21,7 @@ rhold_low fp_low vh_low 20k
 xhold_low vh_low 0 sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 xtap_low fnt_low tap_low 0 sky130_fd_pr__res_high_po w=1 l=98
 xtapc_low tap_low 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xlow vh_low tap_low strobe outp_low outn_low vdd_low 0 damfi_cmp_coarse
+xlow vh_low tap_low strobe outp_low outn_low pd vdd_low 0 damfi_cmp_coarse
 coutp_low outp_low 0 5f
 coutn_low outn_low 0 5f
 
@@ -32,7 +35,7 @@ rhold_high fp_high vh_high 20k
 xhold_high vh_high 0 sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 xtap_high fnt_high tap_high 0 sky130_fd_pr__res_high_po w=1 l=98
 xtapc_high tap_high 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xhigh vh_high tap_high strobe outp_high outn_high vdd_high 0 damfi_cmp_coarse
+xhigh vh_high tap_high strobe outp_high outn_high pd vdd_high 0 damfi_cmp_coarse
 coutp_high outp_high 0 5f
 coutn_high outn_high 0 5f
 
@@ -46,7 +49,7 @@ rhold_pmos fp_pmos vh_pmos 20k
 xhold_pmos vh_pmos 0 sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
 xtap_pmos fnt_pmos tap_pmos 0 sky130_fd_pr__res_high_po w=1 l=98
 xtapc_pmos tap_pmos 0 sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xpmos vh_pmos tap_pmos strobe outp_pmos outn_pmos vdd_pmos 0 damfi_cmp_coarse_p
+xpmos vh_pmos tap_pmos strobe outp_pmos outn_pmos pd vdd_pmos 0 damfi_cmp_coarse_p
 coutp_pmos outp_pmos 0 5f
 coutn_pmos outn_pmos 0 5f
 

@@ -36,13 +36,16 @@ vstb stbsrc 0 pulse(0 {vdd} 5n 1n 1n 29n 500n)
 rstb stbsrc strobe 200
 cstb strobe 0 20f
 
+* POWER-DOWN, HELD LOW
+vpd pd 0 0
+
 * PREAMPLIFIER TAIL BIAS
 * The bias block has a supply of its own, so the energy below is the comparator's alone.
 vbiassupply vddbias 0 {vdd}
-xbias vtail vddbias 0 damfi_bias
+xbias vtail pd vddbias 0 damfi_bias
 
 * DEVICE UNDER TEST
-xdut rp1 rn1 strobe outp outn vtail vdd 0 damfi_cmp_fine
+xdut rp1 rn1 strobe outp outn vtail pd vdd 0 damfi_cmp_fine
 cout outp 0 5f
 coutn outn 0 5f
 

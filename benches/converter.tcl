@@ -43,6 +43,8 @@ proc ::damfi::converter_deck {kind title levels encoder saves {lead {}} {table c
     lappend lines "rclk clksrc clk 200"
     lappend lines "vrst rstsrc 0 pwl(0 0 40n 0 41n {vdd})"
     lappend lines "rrst rstsrc rst_n 1k"
+    lappend lines "" "* POWER-DOWN, HELD LOW THROUGH ITS SOURCE IMPEDANCE"
+    lappend lines "vpd pdsrc 0 0" "rpd pdsrc pd 1k"
 
     lappend lines "" "* INPUT, CHANGED 20 NS INTO EACH HOLD PHASE"
     if {[llength $lead] == 0} {
@@ -60,7 +62,7 @@ proc ::damfi::converter_deck {kind title levels encoder saves {lead {}} {table c
     lappend lines "rin insrc vin 1k"
 
     lappend lines "" "* CONVERTER"
-    lappend lines "xadc vdd 0 vin vrefp vrefn clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 ovr damfi"
+    lappend lines "xadc vdd 0 vin vrefp vrefn clk rst_n pd dout0 dout1 dout2 dout3 dout4 dout5 ovr damfi"
     lappend lines "* each output drives a pad buffer input"
     foreach bit {dout0 dout1 dout2 dout3 dout4 dout5 ovr} {
         lappend lines "c$bit $bit 0 10f"

@@ -32,11 +32,13 @@ proc ::damfi::core_deck {title period {strobed 1}} {
         lappend lines "rclk clksrc clk 200"
     }
 
+    lappend lines "" "* POWER-DOWN, HELD LOW" "vpd pd 0 0"
+
     lappend lines "" "* BLOCKS"
     set taps [lmap tap [ladder_taps] {tap_name $tap}]
     set odd [lmap tap [ladder_taps] {expr {$tap % 2 ? [tap_name $tap] : [continue]}}]
-    lappend lines "xbias vtail vdd 0 damfi_bias"
-    lappend lines "xext vrefn t72 vdd 0 damfi_extref"
+    lappend lines "xbias vtail pd vdd 0 damfi_bias"
+    lappend lines "xext vrefn t72 pd vdd 0 damfi_extref"
     lappend lines "xlad vrefn vrefp t72 0 [join $taps]"
     lappend lines "+ damfi_ladder"
     lappend lines "xcore vh vtail vdd 0 [join $odd]"
@@ -44,9 +46,10 @@ proc ::damfi::core_deck {title period {strobed 1}} {
     if {!$strobed} {
         return $lines
     }
-    lappend lines "xclk clk strobe coarse_strobe track track_b clk_enc vdd 0 damfi_clkgen"
+    lappend lines "vrst rst_n 0 {vdd}"
+    lappend lines "xclk clk rst_n pd strobe coarse_strobe track track_b clk_enc rst_enc_n vdd 0 damfi_clkgen"
     for {set m 0} {$m < 8} {incr m} {
-        lappend lines "xf$m n$m n[expr {$m + 8}] strobe fine$m fine${m}_b vtail vdd 0 damfi_cmp_fine"
+        lappend lines "xf$m n$m n[expr {$m + 8}] strobe fine$m fine${m}_b vtail pd vdd 0 damfi_cmp_fine"
     }
     lappend lines "* the hold capacitor that vh carries in the converter"
     for {set i 1} {$i <= 4} {incr i} {
@@ -240,8 +243,8 @@ proc ::damfi::coarse_lines {} {
     set lines [list "* coarse and range comparators that load vh in the converter"]
     foreach tap {4 12 20 28 36 44 52 60 68} {
         set name [tap_name $tap]
-        lappend lines "xc$name vh $name coarse_strobe c$name c${name}_b vdd 0 damfi_cmp_coarse"
+        lappend lines "xc$name vh $name coarse_strobe c$name c${name}_b pd vdd 0 damfi_cmp_coarse"
     }
-    lappend lines "xctm4 vh tm4 coarse_strobe ctm4 ctm4_b vdd 0 damfi_cmp_coarse_p"
+    lappend lines "xctm4 vh tm4 coarse_strobe ctm4 ctm4_b pd vdd 0 damfi_cmp_coarse_p"
     return $lines
 }

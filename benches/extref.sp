@@ -3,12 +3,15 @@ DAMFI extension-current loop, step response
 * of the ladder through a meter, so the whole ladder with its decoupling is the load.
 
 vdd vdd 0 {vdd}
+
+* POWER-DOWN, HELD LOW
+vpd pd 0 0
 vrefp refp 0 1.4
 rrefp refp vrefp 100
 vrefn refn 0 pwl(0 0.6 20u 0.6 20.001u 0.61)
 rrefn refn vrefn 100
 
-xext vrefn iout vdd 0 damfi_extref
+xext vrefn iout pd vdd 0 damfi_extref
 vmeter iout t72 0
 xlad vrefn vrefp t72 0 tm15 tm13 tm11 tm9 tm7 tm5 tm4 tm3 tm1 t1 t3 t4 t5 t7 t9 t11 t12 t13 t15
 + t17 t19 t20 t21 t23 t25 t27 t28 t29 t31 t33 t35 t36 t37 t39 t41 t43 t44 t45 t47 t49 t51 t52 t53

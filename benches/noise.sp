@@ -6,6 +6,9 @@
 
 * SUPPLY AND REFERENCES
 vsupply vdd 0 {vdd}
+
+* POWER-DOWN, HELD LOW
+vpd pd 0 0
 vrefpsource refpsource 0 1.4
 rrefp refpsource vrefp 100
 vrefnsource refnsource 0 0.6
@@ -23,8 +26,8 @@ xth vin vh track track_b vdd 0 damfi_th
 * FOLDERS AND RING AT A FINE TRANSITION
 * vhcore is set in the control section to the crossing of n0 - n8 near tap 33.
 vhcore hc 0 dc 1.0125 ac 1
-xbias vtail vdd 0 damfi_bias
-xext vrefn t72 vdd 0 damfi_extref
+xbias vtail pd vdd 0 damfi_bias
+xext vrefn t72 pd vdd 0 damfi_extref
 xlad vrefn vrefp t72 0 tm15 tm13 tm11 tm9 tm7 tm5 tm4 tm3 tm1 t1 t3 t4 t5 t7 t9 t11 t12 t13 t15
 + t17 t19 t20 t21 t23 t25 t27 t28 t29 t31 t33 t35 t36 t37 t39 t41 t43 t44 t45 t47 t49 t51 t52 t53
 + t55 t57 t59 t60 t61 t63 t65 t67 t68 t69 t71 damfi_ladder
@@ -34,14 +37,14 @@ xcore hc vtail vdd 0 tm15 tm13 tm11 tm9 tm7 tm5 tm3 tm1 t1 t3 t5 t7 t9 t11 t13 t
 
 * fine comparators as ring load, latches in reset
 rstrobe strobe 0 200
-xf0 n0 n8 strobe fine0 fine0_b vtail vdd 0 damfi_cmp_fine
-xf1 n1 n9 strobe fine1 fine1_b vtail vdd 0 damfi_cmp_fine
-xf2 n2 n10 strobe fine2 fine2_b vtail vdd 0 damfi_cmp_fine
-xf3 n3 n11 strobe fine3 fine3_b vtail vdd 0 damfi_cmp_fine
-xf4 n4 n12 strobe fine4 fine4_b vtail vdd 0 damfi_cmp_fine
-xf5 n5 n13 strobe fine5 fine5_b vtail vdd 0 damfi_cmp_fine
-xf6 n6 n14 strobe fine6 fine6_b vtail vdd 0 damfi_cmp_fine
-xf7 n7 n15 strobe fine7 fine7_b vtail vdd 0 damfi_cmp_fine
+xf0 n0 n8 strobe fine0 fine0_b vtail pd vdd 0 damfi_cmp_fine
+xf1 n1 n9 strobe fine1 fine1_b vtail pd vdd 0 damfi_cmp_fine
+xf2 n2 n10 strobe fine2 fine2_b vtail pd vdd 0 damfi_cmp_fine
+xf3 n3 n11 strobe fine3 fine3_b vtail pd vdd 0 damfi_cmp_fine
+xf4 n4 n12 strobe fine4 fine4_b vtail pd vdd 0 damfi_cmp_fine
+xf5 n5 n13 strobe fine5 fine5_b vtail pd vdd 0 damfi_cmp_fine
+xf6 n6 n14 strobe fine6 fine6_b vtail pd vdd 0 damfi_cmp_fine
+xf7 n7 n15 strobe fine7 fine7_b vtail pd vdd 0 damfi_cmp_fine
 
 * FINE PREAMPLIFIER ALONE
 * Its inputs come from ideal sources at the ring's common mode, so only its own devices count.
@@ -49,8 +52,8 @@ vcm cm 0 {vdd-0.4}
 vdiff cinp cm dc 0 ac 1
 vzero cinn cm dc 0
 vbiascmpsupply vddcmp 0 {vdd}
-xbiascmp vtailcmp vddcmp 0 damfi_bias
-xcmp cinp cinn 0 cout coutn vtailcmp vdd 0 damfi_cmp_fine
+xbiascmp vtailcmp pd vddcmp 0 damfi_bias
+xcmp cinp cinn 0 cout coutn vtailcmp pd vdd 0 damfi_cmp_fine
 ccout cout 0 5f
 ccoutn coutn 0 5f
 

@@ -7,9 +7,12 @@ vsupply vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vbiasmeter vdd vddbias 0
 vextmeter vdd vddext 0
 
+* POWER-DOWN, HELD LOW
+vpd pd 0 0
+
 * BIAS AND TAIL LINE
 * Every tail drain is held at 0.3 V; the first, middle and last have their own meters.
-xbias vtail vddbias 0 damfi_bias
+xbias vtail pd vddbias 0 damfi_bias
 cwire vtail 0 1p
 .include tailload.spice
 xtails vtail dfirst dmiddle dlast drest 0 damfi_tailload
@@ -25,7 +28,7 @@ vrefpsource refpsource 0 1.4
 rrefp refpsource vrefp 100
 
 * EXTENSION CURRENT AND DUMMY STRING
-xext vrefn iout vddext 0 damfi_extref
+xext vrefn iout pd vddext 0 damfi_extref
 vextout iout ext 0
 xext1 ext ext1 0 sky130_fd_pr__res_high_po w=1 l=12
 xext2 ext1 ext2 0 sky130_fd_pr__res_high_po w=1 l=12

@@ -4,13 +4,16 @@ DAMFI reference wake-up
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 pwl(0 0 1u {vdd})
+
+* POWER-DOWN, HELD LOW
+vpd pd 0 0
 vrefp refp 0 pwl(0 0 1u 1.4)
 rrefp refp vrefp 100
 vrefn refn 0 pwl(0 0 1u 0.6)
 rrefn refn vrefn 100
 
 * LADDER AND EXTENSION STRINGS
-xext vrefn t72 vdd 0 damfi_extref
+xext vrefn t72 pd vdd 0 damfi_extref
 xlad vrefn vrefp t72 0 tm15 tm13 tm11 tm9 tm7 tm5 tm4 tm3 tm1 t1 t3 t4 t5 t7 t9 t11 t12 t13 t15
 + t17 t19 t20 t21 t23 t25 t27 t28 t29 t31 t33 t35 t36 t37 t39 t41 t43 t44 t45 t47 t49 t51 t52 t53
 + t55 t57 t59 t60 t61 t63 t65 t67 t68 t69 t71 damfi_ladder

@@ -1,12 +1,12 @@
-.subckt damfi vdd vss vin vrefp vrefn clk rst_n dout0 dout1 dout2 dout3 dout4 dout5 ovr
+.subckt damfi vdd vss vin vrefp vrefn clk rst_n pd dout0 dout1 dout2 dout3 dout4 dout5 ovr
 
 * CLOCK AND TRACK-AND-HOLD
-xclk clk strobe coarse_strobe track track_b clk_enc vdd vss damfi_clkgen
+xclk clk rst_n pd strobe coarse_strobe track track_b clk_enc rst_enc_n vdd vss damfi_clkgen
 xth vin vh track track_b vdd vss damfi_th
 
 * BIAS AND REFERENCES
-xbias vtail vdd vss damfi_bias
-xext vrefn t72 vdd vss damfi_extref
+xbias vtail pd vdd vss damfi_bias
+xext vrefn t72 pd vdd vss damfi_extref
 xlad vrefn vrefp t72 vss tm15 tm13 tm11 tm9 tm7 tm5 tm4 tm3 tm1 t1 t3 t4 t5 t7 t9 t11 t12 t13 t15
 + t17 t19 t20 t21 t23 t25 t27 t28 t29 t31 t33 t35 t36 t37 t39 t41 t43 t44 t45 t47 t49 t51 t52 t53
 + t55 t57 t59 t60 t61 t63 t65 t67 t68 t69 t71 damfi_ladder
@@ -17,30 +17,30 @@ xcore vh vtail vdd vss tm15 tm13 tm11 tm9 tm7 tm5 tm3 tm1 t1 t3 t5 t7 t9 t11 t13
 + n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 damfi_core
 
 * FINE COMPARATORS
-xf0 n0 n8 strobe fine0 fine0_b vtail vdd vss damfi_cmp_fine
-xf1 n1 n9 strobe fine1 fine1_b vtail vdd vss damfi_cmp_fine
-xf2 n2 n10 strobe fine2 fine2_b vtail vdd vss damfi_cmp_fine
-xf3 n3 n11 strobe fine3 fine3_b vtail vdd vss damfi_cmp_fine
-xf4 n4 n12 strobe fine4 fine4_b vtail vdd vss damfi_cmp_fine
-xf5 n5 n13 strobe fine5 fine5_b vtail vdd vss damfi_cmp_fine
-xf6 n6 n14 strobe fine6 fine6_b vtail vdd vss damfi_cmp_fine
-xf7 n7 n15 strobe fine7 fine7_b vtail vdd vss damfi_cmp_fine
+xf0 n0 n8 strobe fine0 fine0_b vtail pd vdd vss damfi_cmp_fine
+xf1 n1 n9 strobe fine1 fine1_b vtail pd vdd vss damfi_cmp_fine
+xf2 n2 n10 strobe fine2 fine2_b vtail pd vdd vss damfi_cmp_fine
+xf3 n3 n11 strobe fine3 fine3_b vtail pd vdd vss damfi_cmp_fine
+xf4 n4 n12 strobe fine4 fine4_b vtail pd vdd vss damfi_cmp_fine
+xf5 n5 n13 strobe fine5 fine5_b vtail pd vdd vss damfi_cmp_fine
+xf6 n6 n14 strobe fine6 fine6_b vtail pd vdd vss damfi_cmp_fine
+xf7 n7 n15 strobe fine7 fine7_b vtail pd vdd vss damfi_cmp_fine
 
 * COARSE AND RANGE COMPARATORS
-xc0 vh t4 coarse_strobe coarse0 coarse0_b vdd vss damfi_cmp_coarse
-xc1 vh t12 coarse_strobe coarse1 coarse1_b vdd vss damfi_cmp_coarse
-xc2 vh t20 coarse_strobe coarse2 coarse2_b vdd vss damfi_cmp_coarse
-xc3 vh t28 coarse_strobe coarse3 coarse3_b vdd vss damfi_cmp_coarse
-xc4 vh t36 coarse_strobe coarse4 coarse4_b vdd vss damfi_cmp_coarse
-xc5 vh t44 coarse_strobe coarse5 coarse5_b vdd vss damfi_cmp_coarse
-xc6 vh t52 coarse_strobe coarse6 coarse6_b vdd vss damfi_cmp_coarse
-xc7 vh t60 coarse_strobe coarse7 coarse7_b vdd vss damfi_cmp_coarse
-xrh vh t68 coarse_strobe range_hi range_hi_b vdd vss damfi_cmp_coarse
+xc0 vh t4 coarse_strobe coarse0 coarse0_b pd vdd vss damfi_cmp_coarse
+xc1 vh t12 coarse_strobe coarse1 coarse1_b pd vdd vss damfi_cmp_coarse
+xc2 vh t20 coarse_strobe coarse2 coarse2_b pd vdd vss damfi_cmp_coarse
+xc3 vh t28 coarse_strobe coarse3 coarse3_b pd vdd vss damfi_cmp_coarse
+xc4 vh t36 coarse_strobe coarse4 coarse4_b pd vdd vss damfi_cmp_coarse
+xc5 vh t44 coarse_strobe coarse5 coarse5_b pd vdd vss damfi_cmp_coarse
+xc6 vh t52 coarse_strobe coarse6 coarse6_b pd vdd vss damfi_cmp_coarse
+xc7 vh t60 coarse_strobe coarse7 coarse7_b pd vdd vss damfi_cmp_coarse
+xrh vh t68 coarse_strobe range_hi range_hi_b pd vdd vss damfi_cmp_coarse
 * below tap -4 the pfet comparator's outn is the one that rises
-xrl vh tm4 coarse_strobe range_lo_b range_lo vdd vss damfi_cmp_coarse_p
+xrl vh tm4 coarse_strobe range_lo_b range_lo pd vdd vss damfi_cmp_coarse_p
 
 * ENCODER
-xenc clk_enc rst_n fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 coarse0 coarse1 coarse2 coarse3
+xenc clk_enc rst_enc_n fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 coarse0 coarse1 coarse2 coarse3
 + coarse4 coarse5 coarse6 coarse7 range_hi range_lo dout0 dout1 dout2 dout3 dout4 dout5 ovr vdd vss
 + damfi_encoder
 

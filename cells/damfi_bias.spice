@@ -1,4 +1,4 @@
-.subckt damfi_bias vtail vdd vss
+.subckt damfi_bias vtail pd vdd vss
 
 * CONSTANT-GM CORE
 xdiode ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; one unit, weak inversion

@@ -1,4 +1,4 @@
-.subckt damfi_clkgen clk strobe coarse_strobe track track_b clk_enc vdd vss
+.subckt damfi_clkgen clk rst_n pd strobe coarse_strobe track track_b clk_enc rst_enc_n vdd vss
 
 * INPUT BUFFER
 * Each delay is a res_high_po and cap_mim_m3_1 ramp that starts on the CLK rising edge
@@ -68,5 +68,13 @@ xtbp track_b track_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 
 xtbn track_b track_i vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch gates and dummies
 xttp track track_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; switch gates and dummies
 xttn track track_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch gates and dummies
+
+* ENCODER RESET
+xrip rst_b rst_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xrin rst_b rst_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xrgp1 rgmid rst_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NOR pull-up
+xrgp2 rst_enc_n pd rgmid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NOR pull-up
+xrgn1 rst_enc_n rst_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NOR pull-down, seven reset pins
+xrgn2 rst_enc_n pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; NOR pull-down, seven reset pins
 
 .ends damfi_clkgen

@@ -1,4 +1,4 @@
-.subckt damfi_cmp_coarse inp inn strobe outp outn vdd vss
+.subckt damfi_cmp_coarse inp inn strobe outp outn pd vdd vss
 
 * TAIL AND INPUT PAIR
 * The low-Vt pair at W L 2 um2 keeps the offset near 5.5 mV and still conducts with its

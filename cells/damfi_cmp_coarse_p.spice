@@ -1,4 +1,4 @@
-.subckt damfi_cmp_coarse_p inp inn strobe outp outn vdd vss
+.subckt damfi_cmp_coarse_p inp inn strobe outp outn pd vdd vss
 
 * STROBE INVERTER
 * The PMOS StrongARM decides while its tail gate is low, so the strobe is inverted here.

@@ -1,4 +1,4 @@
-.subckt damfi_cmp_fine inp inn strobe outp outn vtail vdd vss
+.subckt damfi_cmp_fine inp inn strobe outp outn vtail pd vdd vss
 
 * PREAMPLIFIER
 * A static pair ahead of the latch keeps the latch's gate charge off the ring. Drawn from the

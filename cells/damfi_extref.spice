@@ -1,4 +1,4 @@
-.subckt damfi_extref vrefn iout vdd vss
+.subckt damfi_extref vrefn iout pd vdd vss
 
 * REPLICA STRING
 * 96 units carry half the ladder current, which halves the replica's own power.
