@@ -14,4 +14,5 @@ puts "switch closes [format %.1f [expr {1e9 * [dict get $figures track_delay]}]]
 damfi::print_figures [dict create \
     tau_max_ns [format %.3f [tcl::mathfunc::max {*}$tau_ns]] \
     tau_change_ns [format %.3f [expr {[tcl::mathfunc::max {*}$tau_ns] - [tcl::mathfunc::min {*}$tau_ns]}]] \
+    above_supply_lsb [format %.4f [expr {abs([dict get $figures above_supply])}]] \
     pedestal_change_lsb [format %.4f [expr {[tcl::mathfunc::max {*}$pedestals] - [tcl::mathfunc::min {*}$pedestals]}]]]

@@ -6,6 +6,9 @@ namespace eval ::damfi {
     variable th_levels {0.6 1.0 1.4}
     variable th_starts {0.625 0.975 1.375}
     variable th_step_delay 100e-9
+    variable th_above_level 0.63125
+    variable th_above_delay 20e-9
+    variable th_above_supply 0.3
 }
 
 proc ::damfi::th_job {} {
@@ -13,6 +16,9 @@ proc ::damfi::th_job {} {
     variable th_levels
     variable th_starts
     variable th_step_delay
+    variable th_above_level
+    variable th_above_delay
+    variable th_above_supply
     set lines [core_deck "DAMFI track-and-hold" $period]
     set lines [lsearch -all -inline -not -glob $lines "xch? vh 0 *"]
     set lines [lsearch -all -inline -not -glob $lines "ctrack*"]
@@ -25,12 +31,14 @@ proc ::damfi::th_job {} {
     }
     set held [linsert $held 0 [lindex $th_starts 0]]
     set changes [linsert $changes 0 0]
+    lappend held $th_above_level [expr {[environment SIGNOFF_VDD] + $th_above_supply}]
+    lappend changes [expr {4 * $period + 1e-9}] [expr {4.5 * $period + $th_above_delay}]
     lappend lines [pwl_steps vin insrc 0 $held $changes 2e-9]
     lappend lines "rin insrc vin 1k"
     # the coarse and range comparators take the strobe of their own in the converter
     lappend lines {*}[coarse_lines]
     set saves {v(vh) v(vin) v(track) v(clk) v(strobe) v(coarse_strobe)}
-    set stop [expr {4 * $period}]
+    set stop [expr {5 * $period}]
     lappend lines {*}[strobe_marks th [clock_rises $period $stop]]
     lappend lines "" ".control" {*}[spice_settings th] "save [join $saves]" \
         [tran_line th 0.2n $stop] "wrdata th.txt [join $saves]" "rusage all" ".endc" ".end"
@@ -44,6 +52,7 @@ proc ::damfi::th_job {} {
 proc ::damfi::th_figures {} {
     variable period
     variable th_step_delay
+    variable th_above_delay
     variable lsb
     set table [read_table [file join [environment SIGNOFF_DIR] th.txt]]
     set time [column $table time]
@@ -71,13 +80,19 @@ proc ::damfi::th_figures {} {
         lappend strobe_pedestals [expr {([value_at $time $vh $strobe] - $before) / $lsb}]
     }
 
+    # the fourth sample is held while the input moves above VDD
+    set fall [expr {4.5 * $period}]
+    set before [value_at $time $vh [expr {$fall + $th_above_delay - 5e-9}]]
+    set strobe [expr {5 * $period - 2e-9}]
+    set above [expr {([value_at $time $vh $strobe] - $before) / $lsb}]
+
     set rise [expr {2 * $period}]
     set clock [rising_time $time [column $table v(clk)] $half [expr {$rise - 5e-9}]]
     set delays {}
     foreach signal {v(track) v(strobe) v(coarse_strobe)} {
         lappend delays [expr {[rising_time $time [column $table $signal] $half $clock] - $clock}]
     }
-    return [dict create taus $taus pedestals $pedestals strobe_pedestals $strobe_pedestals \
+    return [dict create taus $taus pedestals $pedestals strobe_pedestals $strobe_pedestals above_supply $above \
                 track_delay [lindex $delays 0] \
                 fine_delay [lindex $delays 1] coarse_delay [lindex $delays 2]]
 }
