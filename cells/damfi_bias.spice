@@ -50,7 +50,32 @@ xdecap2 vss vtail vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 
 xkickload0 kick vss kick1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak pull-up, four in series
 xkickload1 kick1 vss kick2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xkickload2 kick2 vss kick3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xkickload3 kick3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkickload3 kick3 vss kickfeed vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xkicksense kick ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6 ; core current clears the kick
 xkick pgate kick ngate vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pulls both gate lines toward conduction
+
+* TAIL LINE CHARGE
+* The kick sets a flag that adds about 24 copies of the core current to the line, and the line
+* clears it 50 to 90 mV below its final value. The flag is a stored charge, so it outlasts the kick.
+* In normal operation every device here is off.
+xkickinvn kickb kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives one gate, light load on the kick
+xkickinvp kickb kick vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlineset linekick kickb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sets the flag within the kick
+xlinesense linekick vtail vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.6 ps=24.6 ; a tail diode unit, so it tracks the final line
+xchargesrc chargesrc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; about 24 units, short for little load on pgate
+xchargesw chargesrc linekick vtail vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; passes the charge current with little drop
+
+* POWER-DOWN
+* Every clamp switches with the source that it replaces, so the kick is held low only while its
+* pull-up is open. As PD falls, pdb lifts the kick through xpdrelease, so the restart does not wait for
+* the weak pull-up.
+xpdinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; local inverter, drives gates only
+xpdinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdpgate pgate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds an idle gate line, nothing pulls against it
+xpdngate ngate pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds an idle gate line, nothing pulls against it
+xpdtail vtail pd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; empties the line in about 0.2 us
+xpdfeed kickfeed pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; in series with the weak pull-up, adds no drop
+xpdkick kick pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the kick once its pull-up is off
+xpdrelease kick pdb sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 0.1 pF, lifts the kick above 1.3 V
+xpdline linekick pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; clears the flag
 .ends damfi_bias

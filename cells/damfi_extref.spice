@@ -202,10 +202,25 @@ xout8 iout refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd
 xkickload0 kick vss kick1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; weak pull-up, four in series
 xkickload1 kick1 vss kick2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xkickload2 kick2 vss kick3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xkickload3 kick3 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xkickload3 kick3 vss kickfeed vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xkicksense0 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; top follower current clears the kick
 xkicksense1 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xkicksense2 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xkicksense3 kick cbfoot vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=2.8 ad=8.12 as=8.12 pd=56.58 ps=56.58
 xkick feedgate kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; turns the top feed on
+
+* POWER-DOWN
+* The replica string and the cascode bias are emptied as well, because after a short pulse the
+* charge left on them clears the kick before the loop runs. As PD falls, pdb lifts the kick
+* through xpdrelease, so the restart does not wait for the weak pull-up.
+xpdinvn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; local inverter, drives gates only
+xpdinvp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdref refgate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds idle gates, nothing pulls against it
+xpdfeed feedgate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdsense sense pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdtop top pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the string is idle, so a small device empties it
+xpdcasc cascbias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpdkickfeed kickfeed pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; in series with the weak pull-up, adds no drop
+xpdkick kick pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds the kick once its pull-up is off
+xpdrelease kick pdb sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; about 0.2 pF, lifts the heavier kick node above 1 V
 .ends damfi_extref
