@@ -375,8 +375,11 @@ run that covers it, or say plainly that it is still open.
      - The tail line's slow residue needs 3.7 times its decoupling or 2.9 times its diode
        branch current, and the upper string returns 2.4 us after the extension current.
      - The line's current grew with its decoupling (fifteen units, 49.5 pF), so start-up at
-       ss_cold fell to 6.56 us without a charge path, for 14.2 uW more at tt. The upper string
-       after power-down is open with the power-down mode.
+       ss_cold fell to 6.56 us without a charge path, for 14.2 uW more at tt. A charge path of
+       about 24 copies of the core current now runs from the start-up kick until the line nears
+       its final value, after VDD rises and after PD falls: 5.15 us at ss_cold. The upper taps
+       settle within 6.2 us of PD falling at ss_cold (``doc/design_notes.rst``,
+       Power-down); the converter's wake-up row is open with the power-down mode.
      - ``bias_startup`` at every corner; ``power``.
    * - 38
      - minor
