@@ -564,18 +564,18 @@ Power-down
 With PD high the bias core, the tail line's diode branch and the extension current are off, the
 tail line is held at VSS and the upper string's taps fall to VREFP. Each clamp switches with the
 current source that it replaces, and each kick is held low only while its weak pull-up is open,
-so no path crosses from VDD to VSS. With PD low every added device is off: the operating points of
-the ``startup`` bench moved by 3 ppm (tail current) and 2 ppm (extension current) at ss_cold, and
-by 11 and 20 ppm at ff_hot.
+so no path crosses from VDD to VSS. With PD low every added device is off, and the operating
+points of the ``startup`` bench moved by 3 ppm (tail current) and 2 ppm (extension current) at
+ss_cold and by 11 and 20 ppm at ff_hot.
 
 The figures below come from the schematic at commit a9c23d9, on a deck of the ``startup`` bench
 with PD driven and the whole ladder hung on the extension cell, kept outside the tree. Restart
-times count from PD falling until a signal stays within its band of its final value: 1 % for the
-core, tail and extension currents (the tail and extension columns together give the measure of
-``startup.settle_us``), 0.1 LSB (1.25 mV) for the upper string's taps 65 to 71. The deck uses Gear
-integration, because with trapezoidal integration the tail meters ring by about 1 % from one
-20 ns step to the next. Standby current is the mean VDD current of the bias and extension cells
-over the last 2 us of a 20 us power-down.
+times count from PD falling until a signal stays within a band of its final value, which is 1 %
+for the core, tail and extension currents and 0.1 LSB (1.25 mV) for the upper string's taps 65
+to 71. The tail and extension columns together give the measure of ``startup.settle_us``. The
+deck uses Gear integration, because with trapezoidal integration the tail meters ring by about
+1 % from one 20 ns step to the next. Standby current is the mean VDD current of the bias and
+extension cells over the last 2 us of a 20 us power-down.
 
 .. list-table::
    :header-rows: 1
@@ -620,20 +620,25 @@ over the last 2 us of a 20 us power-down.
      - 4.75 us
      - 3.27 us
      - 4.03 us
+   * - ss_hot, 20 us
+     - 5.03 us
+     - 5.55 us
+     - 4.19 us
+     - 4.69 us
 
 The standby current of the two cells is 1.3 nA at tt (bias 0.19 nA, extension 1.13 nA), 0.2 nA at
-ss_cold and 48 nA at ff_hot (bias 13.5 nA, extension 34.9 nA).
+ss_cold, 6.3 nA at ss_hot and 48 nA at ff_hot (bias 13.5 nA, extension 34.9 nA).
 
 - The tail line first charged only from the diode branch's copies of the core current, for about
   3 us from 2 us after VDD rose at ss_cold. We then held the kick until the line carried current
   as well, through a second clearing device driven by the line, and charged the line from a
-  switched source meanwhile. The kick then drove the core far above its operating point: the line
+  switched source meanwhile. The kick then drove the core far above its operating point. The line
   rose to 0.644 V against 0.621 V at ss_cold and 0.650 V against 0.534 V at ff_hot, and the tails
   carried up to 1.7 and 4.3 times their current, more than 10 % high for about 2 us. The kick now
   clears on the core alone, as before, and sets a flag that switches about 24 copies of the core
   current onto the line until the line clears it 50 to 90 mV below its final value. ``startup``
   reads 4.23, 5.15, 4.95 and 4.51 us at tt, ss_cold, ss_hot and ff_hot (4.82, 6.56, 6.34 and
-  5.26 us before), and the core's own slow approach to its current now sets most of that time.
+  5.26 us at commit b66e5ed), and the core's own slow approach to its current now sets most of that time.
 - After PD fell, each restart waited for its weak pull-up. The extension cell's kick took 3.3 us
   to rise at ss_cold, and after pulses of 50 and 500 ns its current settled in 7.1 and 7.4 us and
   the upper taps in 9.1 and 9.7 us. A MIM capacitor from pdb to each kick lifts it above 1 V as
@@ -647,7 +652,9 @@ ss_cold and 48 nA at ff_hot (bias 13.5 nA, extension 34.9 nA).
 - The added devices come after the old ones in each cell, so each cell keeps its own mismatch
   draws, but a block placed after the bias or the extension cell in a deck now gets other draws.
   On the ``ladder`` bench the worst of 20 samples reads 3.4394 % (4 samples over 3 %) against
-  3.4436 % (3) before.
+  3.4436 % (3) at commit b66e5ed, and the ``cmp_fine`` offset sigma at tt reads 0.8772 mV
+  against 0.9299 mV, with the comparator unchanged. Neither figure says anything new about the
+  design, and the ``mismatch`` bench's draws move the same way.
 
 Core layout
 -----------
