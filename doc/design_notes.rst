@@ -654,7 +654,7 @@ ss_cold, 6.3 nA at ss_hot and 48 nA at ff_hot (bias 13.5 nA, extension 34.9 nA).
   On the ``ladder`` bench the worst of 20 samples reads 3.4394 % (4 samples over 3 %) against
   3.4436 % (3) at commit b66e5ed, and the ``cmp_fine`` offset sigma at tt reads 0.8772 mV
   against 0.9299 mV, with the comparator unchanged. Neither figure says anything new about the
-  design, and the ``mismatch`` bench's draws move the same way.
+  design. The ``mismatch`` bench also places both cells ahead of the core and the comparators.
 
 Core layout
 -----------
