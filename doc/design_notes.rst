@@ -52,6 +52,61 @@ ten comparator inputs), which the T/H cell cannot change. A wider nfet dummy (40
 and brought the pedestal change at ff_hot from 0.125 to 0.103 LSB. Both rows stay pending with
 these three attempts recorded.
 
+**Input above the supply.** The next channel of a multiplexer arrives while the sample is held,
+so the off switch sees the held level on one side and the new input on the other. The ``th``
+bench now holds 0.63125 V while the input moves to VDD + 0.3 V 20 ns after the hold edge and
+prints the change of the held level at the next strobe (``above_supply_lsb``). With the committed
+T/H (schematic T/H on the extracted core, ``signoff sim`` of the ``th`` bench on commit 19eb00b
+with the input's final level edited in a copy) the held level moves by:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input during the hold
+     - ss_hot (1.62 V)
+     - ff_hot (1.98 V)
+   * - VDD - 0.3 V
+     - not run
+     - 0.013 LSB
+   * - VDD - 0.2 V
+     - 0.017 LSB
+     - 0.42 LSB
+   * - VDD - 0.1 V
+     - 0.023 LSB
+     - 5.0 LSB
+   * - VDD
+     - 0.64 LSB
+     - 29.4 LSB
+   * - VDD + 0.3 V
+     - 81.8 LSB
+     - not run
+
+The pfet_01v8_lvt switch has its gate and well at VDD in hold. At 105 C it conducts with a
+gate-source voltage of 0 V, most of all at ff_hot, so a held sample does not survive an input at
+the supply, let alone above it. Inputs up to VDD - 0.3 V leave it within 0.013 LSB at ff_hot. At
+the fast corner with a 1.62 V supply and 105 C, a crossed corner that was not run, an input at the
+top of the range lies only 0.22 V below VDD. Three attempts to hold up to VDD + 0.3 V were made on
+the ``th`` bench:
+
+- The well and, in hold, the gate of the pfet taken to the higher of VDD and VIN, by two
+  cross-coupled pfets on a well node that also fed the gate driver. The driver drew the gate
+  charge of every hold edge through the well switch, the well sagged, and the pedestal change at
+  ff_hot rose from 0.133 to 0.48 LSB.
+- The same with a second inverter for the nfet switch and the pfet dummy, so that the switches
+  turned over in their old order: 0.18 LSB at ff_hot.
+- The same with 5.5 pF on the well node: the T/H rows came back (pedestal change 0.130 LSB at
+  ff_hot, time-constant change 2.286 ns at ss_cold), but the held level still moved by 73 LSB
+  with the input at VDD + 0.3 V at ss_hot, and the ``overrange`` bench still read 37 for 2 there.
+  The cross-coupled pair cannot hand the well to an input that lies only 0.18 to 0.3 V above
+  VDD, below the pfet's threshold, and even a perfect selector would leave the pfet at 0 V of
+  gate drive, which already costs 0.64 LSB at ss_hot.
+
+Holding an input above the supply needs the pfet's gate a threshold above the input in hold (a
+boosted gate), a T-switch on the pfet's path, or a standard-Vt pfet. Each of them moves the
+tracking time constant or the pedestal, whose rows are already short. The absolute input range
+while a sample is held is therefore stated in the datasheet, and ``input_above_supply`` stays
+listed.
+
 Ladder
 ------
 
@@ -1109,8 +1164,8 @@ With the decoupled taps no wrong code is read at tt.
   63.9. At 105 C the low outer boundary moves from -8 to -7.0 LSB, which leaves 3.0 LSB to the
   range comparator at tap -4 (``coarse_margin``).
 - At ss_hot a 1.8 V input lies above the 1.62 V supply. It turns on the off T/H pfet (gate at
-  VDD, lvt, 105 C) and moves the sample held just before it by about 0.2 V, so 0.63125 V read 24
-  for 2. The input range ends at the supply, and the miss stays listed with its cause.
+  VDD, lvt, 105 C) and moves the sample held just before it, so 0.63125 V reads 37 for 2. The miss
+  stays listed with its cause (Track-and-hold, Input above the supply).
 
 Fine thresholds at 10 MHz
 -------------------------

@@ -41,6 +41,7 @@ The drawn core is shown below.
 | VREFN | analog input | 0.6 V | bottom of the ladder, characterised through 100 Ohm |
 | CLK | digital input | 2 MHz, 50 % duty | sample clock, characterised with 1 ns edges through 200 Ohm |
 | RST_N | digital input | | asynchronous reset of the output register, active low |
+| PD | digital input | | power-down, active high, asynchronous (see Power-down) |
 | DOUT[5:0] | digital output | | output code, registered on the CLK falling edge |
 | OVR | digital output | | raised when the sample lies outside the input range |
 
@@ -226,8 +227,22 @@ with the tail line held ideally, because it lies only 0.65 mV from the static cr
 comparator 0, which sits 0.215 LSB low at ss_hot, and the clocked converter takes about 0.5 mV of
 that margin. At ss_hot the sample at 0.63125 V read code 37 instead of 2. The 1.8 V input that
 follows it arrives while it is held and lies above the 1.62 V supply there, so it turns on the
-off pfet of the T/H and moves the held voltage by about 0.2 V. The T/H does not yet hold with an
-input above the supply, so the absolute input range is VSS to VDD while a sample is held.
+off pfet of the T/H and moves the held voltage.
+
+While a sample is held, the input (the next channel of a multiplexer) must stay between VSS and
+VDD - 0.3 V. The off pfet of the T/H has its gate at VDD and conducts near the supply at 105 C.
+The `th` bench holds 0.63125 V while the input moves 20 ns after the hold edge and reads the held
+level at the next strobe (`signoff sim` of the `th` bench in copies of commit 19eb00b with the
+input's level set to each value; schematic T/H on the extracted core):
+
+| Input during the hold | ss_hot (1.62 V) | ff_hot (1.98 V) |
+|---|---|---|
+| VDD - 0.3 V | | 0.013 LSB |
+| VDD - 0.2 V | 0.017 LSB | 0.42 LSB |
+| VDD | 0.64 LSB | 29.4 LSB |
+| VDD + 0.3 V | 81.8 LSB | |
+
+The usual absolute rating of VDD + 0.3 V is not met.
 
 Large steps within the range read right. The `steps` bench converts eleven levels, each within a
 quarter LSB of a code centre, after steps of 10 to 50 codes up and down, with the transitions
