@@ -26,17 +26,19 @@ set num_threads=1
 save v(vdd) v(clk) v(strobe) v(coarse_strobe) v(track) v(track_b) v(clk_enc) i(vsupply)
 tran 0.05n 2.02u
 let half = v(vdd)[0]/2
-meas tran strobe_width trig v(strobe) val=half rise=3 targ v(strobe) val=half fall=3
-meas tran strobe_lag trig v(clk) val=half rise=3 targ v(strobe) val=half rise=3
-meas tran coarse_lag trig v(clk) val=half rise=3 targ v(coarse_strobe) val=half rise=3
-meas tran coarse_end trig v(clk) val=half rise=3 targ v(coarse_strobe) val=half fall=3
-meas tran track_lag trig v(clk) val=half rise=3 targ v(track) val=half rise=3
-meas tran track_end trig v(clk) val=half fall=3 targ v(track) val=half fall=3
-meas tran track_b_lag trig v(clk) val=half rise=3 targ v(track_b) val=half fall=3
-meas tran enc_lag trig v(clk) val=half fall=3 targ v(clk_enc) val=half fall=3
-meas tran track_rise trig v(track) val=0.1*half*2 rise=3 targ v(track) val=0.9*half*2 rise=3
-meas tran track_b_fall trig v(track_b) val=0.9*half*2 fall=3 targ v(track_b) val=0.1*half*2 fall=3
-meas tran strobe_rise trig v(strobe) val=0.1*half*2 rise=3 targ v(strobe) val=0.9*half*2 rise=3
+* The release flop of the clock generator may start in either state. Started asleep, the first
+* cycle has no strobe and the T/H tracks from time zero, so the third cycle is found by time.
+meas tran strobe_width trig v(strobe) val=half rise=1 td=1000n targ v(strobe) val=half fall=1 td=1000n
+meas tran strobe_lag trig v(clk) val=half rise=1 td=1000n targ v(strobe) val=half rise=1 td=1000n
+meas tran coarse_lag trig v(clk) val=half rise=1 td=1000n targ v(coarse_strobe) val=half rise=1 td=1000n
+meas tran coarse_end trig v(clk) val=half rise=1 td=1000n targ v(coarse_strobe) val=half fall=1 td=1000n
+meas tran track_lag trig v(clk) val=half rise=1 td=1000n targ v(track) val=half rise=1 td=1000n
+meas tran track_end trig v(clk) val=half fall=1 td=1000n targ v(track) val=half fall=1 td=1000n
+meas tran track_b_lag trig v(clk) val=half rise=1 td=1000n targ v(track_b) val=half fall=1 td=1000n
+meas tran enc_lag trig v(clk) val=half fall=1 td=1000n targ v(clk_enc) val=half fall=1 td=1000n
+meas tran track_rise trig v(track) val=0.1*half*2 rise=1 td=1000n targ v(track) val=0.9*half*2 rise=1 td=1000n
+meas tran track_b_fall trig v(track_b) val=0.9*half*2 fall=1 td=1000n targ v(track_b) val=0.1*half*2 fall=1 td=1000n
+meas tran strobe_rise trig v(strobe) val=0.1*half*2 rise=1 td=1000n targ v(strobe) val=0.9*half*2 rise=1 td=1000n
 * no strobe may follow the CLK falling edge
 meas tran strobe_late max v(strobe) from=1270n to=1400n
 meas tran coarse_late max v(coarse_strobe) from=1270n to=1400n
