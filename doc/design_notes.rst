@@ -1466,3 +1466,16 @@ needs about 250 core-minutes at trtol 1, so the planned 60 minutes is not reache
 is a setting that keeps the coarse and range decisions of the converter decks, for example trtol
 3 with time points forced across each strobe edge, which needs the full comparison at every
 corner.
+
+Power-down
+----------
+
+**Start state of the release flop.** The clock generator keeps PD in a latch pair (asleep) that PD
+sets and that clears at a CLK rising edge after CLK has been low with PD low. With PD low and CLK
+low both of its states are stable, so the operating point picks one. In the ``clkgen`` bench at
+ss_cold (the cells of commit 9c6d968, schematic) it started asleep: the first cycle had no strobe
+and the T/H tracked from time zero, and the bench, which then counted edges from time zero, read a
+track delay of 556.71 ns, one period late. The other three corners started awake. A chip that
+powers up asleep only loses its first strobe, because the flop clears at the first rising edge. The
+bench now finds its third cycle by time (commit 9c6d968) and reads 56.71 ns at ss_cold and 40.39 ns
+at tt, as an awake start gives.
