@@ -1479,3 +1479,16 @@ track delay of 556.71 ns, one period late. The other three corners started awake
 powers up asleep only loses its first strobe, because the flop clears at the first rising edge. The
 bench now finds its third cycle by time (commit 9c6d968) and reads 56.71 ns at ss_cold and 40.39 ns
 at tt, as an awake start gives.
+
+**Offset draws after the latch devices.** Each comparator cell gained two devices at its end,
+after the existing ones, and still the mismatch samples changed. The old ``damfi_cmp_fine`` with
+two idle devices of the same types and sizes at its end reads exactly the new offsets of samples 1
+to 3 (0.743, 0.151 and -1.223 mV), so the draws, not the circuit, moved the fine offset sigma
+from 0.930 to 0.935 mV (tt, schematic, commit 9c6d968 against b66e5ed). In the ``cmp_coarse``
+bench ``range_comparator_offset`` rose from 7.70 to 14.41 mV over 20 samples and now misses its
+10 mV. The old cells with idle devices read 11.86 mV on the same draws, so most of the rise comes
+with the draws. The rest is sample 1, at -41.3 mV with the new latch against -16.4 mV with the
+old one. In that sample and in sample 3 (-25.7 mV) the threshold moves with the previous decision
+(``coarse_history``), so no decision edge is found 6 mV from the offset, and the cut pull-up of
+the SR latch changes how far it moves. The coarse comparator reads 8.01 mV (8.64 before, 8.14
+with the old cells on the new draws). The row stays open.
