@@ -1480,15 +1480,15 @@ powers up asleep only loses its first strobe, because the flop clears at the fir
 bench now finds its third cycle by time (commit 9c6d968) and reads 56.71 ns at ss_cold and 40.39 ns
 at tt, as an awake start gives.
 
-**Offset draws after the latch devices.** Each comparator cell gained two devices at its end,
-after the existing ones, and still the mismatch samples changed. The old ``damfi_cmp_fine`` with
-two idle devices of the same types and sizes at its end reads exactly the new offsets of samples 1
-to 3 (0.743, 0.151 and -1.223 mV), so the draws, not the circuit, moved the fine offset sigma
-from 0.930 to 0.935 mV (tt, schematic, commit 9c6d968 against b66e5ed). In the ``cmp_coarse``
-bench ``range_comparator_offset`` rose from 7.70 to 14.41 mV over 20 samples and now misses its
-10 mV. The old cells with idle devices read 11.86 mV on the same draws, so most of the rise comes
-with the draws. The rest is sample 1, at -41.3 mV with the new latch against -16.4 mV with the
-old one. In that sample and in sample 3 (-25.7 mV) the threshold moves with the previous decision
-(``coarse_history``), so no decision edge is found 6 mV from the offset, and the cut pull-up of
-the SR latch changes how far it moves. The coarse comparator reads 8.01 mV (8.64 before, 8.14
-with the old cells on the new draws). The row stays open.
+**Latch forcing and the offset draws.** PD first forced each SR latch with two devices at the end
+of the cell: a pmos in series with the pull-ups of the NAND that drives outp, and an nmos that
+pulls outp low. In the ``cmp_coarse`` bench (tt, 20 samples, schematic, commit 9c6d968)
+``range_comparator_offset`` rose from 7.70 to 14.41 mV and missed its 10 mV. The old cells with
+two idle devices of the same types at their ends read 11.86 mV, so most of the rise came with the
+mismatch draws, which move for every device that a cell gains, wherever it sits. The rest was
+sample 1, at -41.3 mV against -16.4 mV with the old latch; there the threshold moves with the
+previous decision (``coarse_history``), and the series pmos changed how far it moves. The latch is
+now forced by one nmos alone, on outp in the fine and coarse cells and on outn in the low range
+cell, so that range_lo reads in range during power-down. A decision still held by the StrongARM
+fights the nmos only until the strobe ends, which PD does at once. With it the bench reads
+7.50 mV (range) and 7.75 mV (coarse) at tt, and the fine offset sigma follows in the same way.
