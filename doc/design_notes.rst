@@ -1619,3 +1619,29 @@ needs about 250 core-minutes at trtol 1, so the planned 60 minutes is not reache
 is a setting that keeps the coarse and range decisions of the converter decks, for example trtol
 3 with time points forced across each strobe edge, which needs the full comparison at every
 corner.
+
+Power-down
+----------
+
+**Start state of the release flop.** The clock generator keeps PD in a latch pair (asleep) that PD
+sets and that clears at a CLK rising edge after CLK has been low with PD low. With PD low and CLK
+low both of its states are stable, so the operating point picks one. In the ``clkgen`` bench at
+ss_cold (the cells of commit 9c6d968, schematic) it started asleep: the first cycle had no strobe
+and the T/H tracked from time zero, and the bench, which then counted edges from time zero, read a
+track delay of 556.71 ns, one period late. The other three corners started awake. A chip that
+powers up asleep only loses its first strobe, because the flop clears at the first rising edge. The
+bench now finds its third cycle by time (commit 9c6d968) and reads 56.71 ns at ss_cold and 40.39 ns
+at tt, as an awake start gives.
+
+**Latch forcing and the offset draws.** PD first forced each SR latch with two devices at the end
+of the cell: a pmos in series with the pull-ups of the NAND that drives outp, and an nmos that
+pulls outp low. In the ``cmp_coarse`` bench (tt, 20 samples, schematic, commit 9c6d968)
+``range_comparator_offset`` rose from 7.70 to 14.41 mV and missed its 10 mV. The old cells with
+two idle devices of the same types at their ends read 11.86 mV, so most of the rise came with the
+mismatch draws, which move for every device that a cell gains, wherever it sits. The rest was
+sample 1, at -41.3 mV against -16.4 mV with the old latch; there the threshold moves with the
+previous decision (``coarse_history``), and the series pmos changed how far it moves. The latch is
+now forced by one nmos alone, on outp in the fine and coarse cells and on outn in the low range
+cell, so that range_lo reads in range during power-down. A decision still held by the StrongARM
+fights the nmos only until the strobe ends, which PD does at once. With it the bench reads
+7.50 mV (range) and 7.75 mV (coarse) at tt, and the fine offset sigma follows in the same way.
