@@ -1620,8 +1620,8 @@ is a setting that keeps the coarse and range decisions of the converter decks, f
 3 with time points forced across each strobe edge, which needs the full comparison at every
 corner.
 
-Power-down
-----------
+Clock and latches in power-down
+-------------------------------
 
 **Start state of the release flop.** The clock generator keeps PD in a latch pair (asleep) that PD
 sets and that clears at a CLK rising edge after CLK has been low with PD low. With PD low and CLK
