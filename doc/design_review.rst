@@ -346,8 +346,13 @@ run that covers it, or say plainly that it is still open.
      - minor
      - At ss_hot a 1.8 V input arriving during a hold turns on the off pfet of the T/H and moves
        the held 0.63125 V by about 0.2 V, which reads 37 for 2.
-     - Not yet mended: the off switch must hold with the input up to VDD + 0.3 V.
-     - ``overrange_wrong_codes`` at ss_hot (pending); listed as ``input_above_supply``.
+     - Not mended. Three attempts took the pfet's well and gate to the higher of VDD and VIN;
+       the last kept the T/H rows but still lost the sample, because the selector cannot switch
+       for 0.18 to 0.3 V and the lvt pfet already leaks 0.64 LSB a hold at 0 V of gate drive
+       (ss_hot). The datasheet gives the absolute input range during a hold, VSS to VDD - 0.3 V.
+     - The ``th`` bench's ``above_supply_lsb`` (VDD + 0.3 V during a hold) at every corner, and
+       ``doc/design_notes.rst`` (Track-and-hold, Input above the supply);
+       ``overrange_wrong_codes`` at ss_hot (pending); listed as ``input_above_supply``.
    * - 34
      - minor
      - ngspice drops res_xhigh_po's temperature coefficient, so the 1.5 MOhm preamplifier
@@ -361,15 +366,19 @@ run that covers it, or say plainly that it is still open.
      - major
      - With PD high and CLK running, the encoder's flops draw 0.36 uA, 3.6 times the standby
        row.
-     - CLK gated with PD at the clock generator's first gate; standby current with the kit-cell
-       encoder.
-     - Open with the power-down mode (``power_down_mode`` in ``signoff/pending``).
+     - CLK gated with PD at the clock generator's first gate, a NOR whose output stands still in
+       power-down, so the encoder clock is static; standby current with the kit-cell encoder.
+     - ``standby_current`` at tt and ``standby_current_hot`` at ff_hot, each the larger of CLK
+       running and CLK standing low or high (``powerdown`` bench).
    * - 36
      - major
      - Released at once after power-down, the T/H opens while the tails are still off, and
        their returning common sources kick VH by 18 to 30 mV.
-     - PD released at a CLK rising edge through a flop that PD sets.
-     - Open with the power-down mode.
+     - PD released at a CLK rising edge that follows a CLK low, through a latch pair that PD
+       sets; the T/H tracks through power-down and holds first at the CLK falling edge after
+       the release.
+     - ``powerdown_wrong_codes`` at every corner, with CLK running, standing low and standing
+       high in power-down (``powerdown`` bench).
    * - 37
      - major
      - The tail line's slow residue needs 3.7 times its decoupling or 2.9 times its diode
@@ -379,14 +388,18 @@ run that covers it, or say plainly that it is still open.
        about 24 copies of the core current now runs from the start-up kick until the line nears
        its final value, after VDD rises and after PD falls: 5.15 us at ss_cold. The upper taps
        settle within 6.2 us of PD falling at ss_cold (``doc/design_notes.rst``,
-       Power-down); the converter's wake-up row is open with the power-down mode.
-     - ``bias_startup`` at every corner; ``power``.
+       Power-down).
+     - ``bias_startup`` at every corner; ``powerdown_startup`` at ss_cold and ff_hot after PD
+       pulses of 50 and 500 ns (``pdpulse`` bench); the wake-up in parts at ss_cold from the
+       ``powerdown`` bench; ``power``.
    * - 38
      - minor
      - The power-down bench as drafted could not measure its own rows (floating nodes, latches
        not reset, a spike row with no reference).
-     - Standby current read once the nodes settle; PD forces every latch; no spike row.
-     - Open with the power-down mode.
+     - Standby current read once the nodes settle; PD forces every SR latch and the encoder's
+       register; no spike row.
+     - ``standby_current``, ``standby_current_hot``, ``powerdown_latches`` (PD rising in the
+       strobe, the regeneration, the reset and the track phase) and ``powerdown_startup``.
    * - 39
      - major
      - Every ramp sample lies a quarter LSB from a fine threshold, so at ff_hot its codes are set
