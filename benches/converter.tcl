@@ -20,8 +20,9 @@ proc ::damfi::read_time {n} {
 }
 
 # lead holds the warm-up levels held before the first measured one, one a sample of warmup; kind
-# chooses the simulator settings.
-proc ::damfi::converter_deck {kind title levels encoder saves {lead {}} {table converter.txt} {top cells/damfi.spice}} {
+# chooses the simulator settings. options may replace the free-running clock (clock, PWL points),
+# the grounded PD (pd, PWL points) and the stop time (stop).
+proc ::damfi::converter_deck {kind title levels encoder saves {lead {}} {table converter.txt} {top cells/damfi.spice} {options {}}} {
     variable period
     variable warmup
     variable vrefn
@@ -38,13 +39,23 @@ proc ::damfi::converter_deck {kind title levels encoder saves {lead {}} {table c
     lappend lines "vrefn refn 0 $vrefn" "rrefn refn vrefn 100"
 
     lappend lines "" "* CLOCK AND RESET THROUGH THEIR SOURCE IMPEDANCES"
-    set high [expr {$period / 2.0 - 1e-9}]
-    lappend lines "vclk clksrc 0 pulse(0 {vdd} 0 1n 1n [format %.4e $high] [format %.4e $period])"
+    if {[dict exists $options clock]} {
+        lappend lines {*}[pwl_lines vclk clksrc 0 [dict get $options clock]]
+    } else {
+        set high [expr {$period / 2.0 - 1e-9}]
+        lappend lines "vclk clksrc 0 pulse(0 {vdd} 0 1n 1n [format %.4e $high] [format %.4e $period])"
+    }
     lappend lines "rclk clksrc clk 200"
     lappend lines "vrst rstsrc 0 pwl(0 0 40n 0 41n {vdd})"
     lappend lines "rrst rstsrc rst_n 1k"
-    lappend lines "" "* POWER-DOWN, HELD LOW THROUGH ITS SOURCE IMPEDANCE"
-    lappend lines "vpd pdsrc 0 0" "rpd pdsrc pd 1k"
+    if {[dict exists $options pd]} {
+        lappend lines "" "* POWER-DOWN THROUGH ITS SOURCE IMPEDANCE"
+        lappend lines {*}[pwl_lines vpd pdsrc 0 [dict get $options pd]]
+    } else {
+        lappend lines "" "* POWER-DOWN, HELD LOW THROUGH ITS SOURCE IMPEDANCE"
+        lappend lines "vpd pdsrc 0 0"
+    }
+    lappend lines "rpd pdsrc pd 1k"
 
     lappend lines "" "* INPUT, CHANGED 20 NS INTO EACH HOLD PHASE"
     if {[llength $lead] == 0} {
@@ -68,7 +79,11 @@ proc ::damfi::converter_deck {kind title levels encoder saves {lead {}} {table c
         lappend lines "c$bit $bit 0 10f"
     }
 
-    set stop [expr {[read_time [expr {[llength $levels] - 1}]] + 10e-9}]
+    if {[dict exists $options stop]} {
+        set stop [dict get $options stop]
+    } else {
+        set stop [expr {[read_time [expr {[llength $levels] - 1}]] + 10e-9}]
+    }
     lappend lines {*}[strobe_marks $kind [clock_rises $period $stop]]
     lappend lines "" ".control" {*}[spice_settings $kind]
     lappend lines "save [join $saves]"
@@ -139,4 +154,131 @@ proc ::damfi::converter_segments {kind levels segments {encoder cells/damfi_enco
         lappend ovr {*}[codes_at $table {v(ovr)} $times $threshold]
     }
     return [dict create codes $codes ovr $ovr]
+}
+
+# LOGIC WAVEFORMS
+# Points of a logic signal that starts at initial (0 or 1) and takes each {time level} edge in
+# 1 ns; an edge to the level already held is dropped.
+proc ::damfi::edge_points {initial edges} {
+    set points [list 0 $initial]
+    set level $initial
+    foreach edge $edges {
+        lassign $edge t next
+        if {$next ni {0 1}} {
+            error "edge level '$next' is not 0 or 1"
+        }
+        if {$next == $level} continue
+        if {$t < [lindex $points end-1]} {
+            error "edge at $t comes before the previous one ends"
+        }
+        if {$t > 0} {
+            lappend points $t $level
+        }
+        lappend points [expr {$t + 1e-9}] $next
+        set level $next
+    }
+    return $points
+}
+
+# Edges of CLK from 0 to stop, rising at whole periods. Inside pause, {from to level}, CLK stands
+# at level, and after it the clock goes on with the first edge that leaves that level.
+proc ::damfi::clock_edges {stop {pause {}}} {
+    variable period
+    set edges {}
+    set level 0
+    for {set k 0} {$k * $period < $stop} {incr k} {
+        foreach t [list [expr {$k * $period}] [expr {($k + 0.5) * $period}]] next {1 0} {
+            if {$t >= $stop} break
+            if {[llength $pause] == 3} {
+                lassign $pause from to standing
+                if {$t >= $from && $t < $to && $next != $standing} continue
+            }
+            if {$next != $level} {
+                lappend edges [list $t $next]
+                set level $next
+            }
+        }
+    }
+    return $edges
+}
+
+# A PWL source of logic points, 0 or 1 for VSS or VDD, over continuation lines.
+proc ::damfi::pwl_lines {name plus minus points} {
+    set words {}
+    foreach {t level} $points {
+        lappend words [format %.6e $t] [expr {$level ? "{vdd}" : 0}]
+    }
+    set lines [list "$name $plus $minus pwl("]
+    for {set i 0} {$i < [llength $words]} {incr i 16} {
+        lappend lines "+ [join [lrange $words $i [expr {$i + 15}]]]"
+    }
+    lappend lines "+ )"
+    return $lines
+}
+
+# METERED TOP LEVEL
+# A copy of the top level in the run folder feeds each group of blocks from vdd through its own
+# 0 V source (v.xadc.vmeter_GROUP), so a breakdown comes from the same run as the total. Each
+# {instance net} of breaks moves that port onto a net of its own and measures the current that
+# the instance sends into net through v.xadc.vmeter_NET.
+proc ::damfi::metered_top {groups {breaks {}}} {
+    set handle [open cells/damfi.spice r]
+    set text [read $handle]
+    close $handle
+    set text [string map [list "\n+" ""] $text]
+    set metered {}
+    foreach line [split $text "\n"] {
+        set name [lindex [split $line] 0]
+        set supply {}
+        dict for {group members} $groups {
+            if {$name in $members} {
+                set supply vdd_$group
+            }
+        }
+        if {$supply ne ""} {
+            set words [split $line]
+            set count [llength [lsearch -all -exact $words vdd]]
+            if {$count != 1} {
+                error "instance $name names vdd $count times"
+            }
+            set line [join [lreplace $words [lsearch -exact $words vdd] [lsearch -exact $words vdd] $supply]]
+        }
+        foreach pair $breaks {
+            lassign $pair instance net
+            if {$name eq $instance} {
+                set words [split $line]
+                set count [llength [lsearch -all -exact $words $net]]
+                if {$count != 1} {
+                    error "instance $name names $net $count times"
+                }
+                set line [join [lreplace $words [lsearch -exact $words $net] [lsearch -exact $words $net] ${net}_metered]]
+            }
+        }
+        if {$line eq ".ends damfi"} {
+            foreach group [dict keys $groups] {
+                lappend metered "vmeter_$group vdd_$group vdd 0"
+            }
+            foreach pair $breaks {
+                set net [lindex $pair 1]
+                lappend metered "vmeter_$net ${net}_metered $net 0"
+            }
+        }
+        lappend metered $line
+    }
+    foreach group [dict keys $groups] {
+        if {[lsearch -glob $metered "* vdd_$group *"] < 0} {
+            error "group $group feeds no instance"
+        }
+    }
+    foreach pair $breaks {
+        set net [lindex $pair 1]
+        if {[llength [lsearch -all -glob $metered "* ${net}_metered *"]] != 2} {
+            error "no instance [lindex $pair 0] on net $net"
+        }
+    }
+    set top [file join [environment SIGNOFF_DIR] damfi_metered.spice]
+    set handle [open $top w]
+    puts $handle [join $metered "\n"]
+    close $handle
+    return $top
 }

@@ -4,8 +4,6 @@ source [file join $here .. scripts damfi bench.tcl]
 source [file join $here converter.tcl]
 
 # METERED TOP LEVEL
-# A copy of the top level in the run folder feeds each group of blocks from vdd through its
-# own 0 V source, so the breakdown comes from the same run as the total.
 set groups {
     folders {xcore}
     extension {xext}
@@ -14,42 +12,7 @@ set groups {
     coarse {xc0 xc1 xc2 xc3 xc4 xc5 xc6 xc7 xrh xrl}
     clock {xclk xth xenc}
 }
-set handle [open cells/damfi.spice r]
-set text [read $handle]
-close $handle
-set text [string map [list "\n+" ""] $text]
-set metered {}
-foreach line [split $text "\n"] {
-    set name [lindex [split $line] 0]
-    set supply {}
-    dict for {group members} $groups {
-        if {$name in $members} {
-            set supply vdd_$group
-        }
-    }
-    if {$supply ne ""} {
-        set words [split $line]
-        set count [llength [lsearch -all -exact $words vdd]]
-        if {$count != 1} {
-            error "instance $name names vdd $count times"
-        }
-        set line [join [lreplace $words [lsearch -exact $words vdd] [lsearch -exact $words vdd] $supply]]
-    } elseif {$line eq ".ends damfi"} {
-        foreach group [dict keys $groups] {
-            lappend metered "vmeter_$group vdd_$group vdd 0"
-        }
-    }
-    lappend metered $line
-}
-foreach group [dict keys $groups] {
-    if {[lsearch -glob $metered "* vdd_$group *"] < 0} {
-        error "group $group feeds no instance"
-    }
-}
-set top [file join [damfi::environment SIGNOFF_DIR] damfi_metered.spice]
-set handle [open $top w]
-puts $handle [join $metered "\n"]
-close $handle
+set top [damfi::metered_top $groups]
 
 # CONVERSIONS
 set damfi::warmup 4

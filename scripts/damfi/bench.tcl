@@ -116,6 +116,9 @@ namespace eval ::damfi {
     dict set adopted motion {trtol 1}
     # the same converter deck, whose coarse and range decisions turned at trtol 3
     dict set adopted power {trtol 1}
+    # no comparison at a looser trtol yet
+    dict set adopted powerdown {trtol 1}
+    dict set adopted pdpulse {trtol 1}
     # every decision of four seeds unchanged at trtol 3, with 0.57 of the iterations
     dict set adopted mismatch {trtol 3}
     # within 1 % at trtol 3 but a single short deck, kept while the settling row is worked on
