@@ -21,7 +21,7 @@ proc ::damfi::read_time {n} {
 
 # lead holds the warm-up levels held before the first measured one, one a sample of warmup; kind
 # chooses the simulator settings. options may replace the free-running clock (clock, PWL points),
-# the grounded PD (pd, PWL points) and the stop time (stop).
+# the grounded PD (pd, PWL points), the stop time (stop) and the largest time step (largest).
 proc ::damfi::converter_deck {kind title levels encoder saves {lead {}} {table converter.txt} {top cells/damfi.spice} {options {}}} {
     variable period
     variable warmup
@@ -87,7 +87,11 @@ proc ::damfi::converter_deck {kind title levels encoder saves {lead {}} {table c
     lappend lines {*}[strobe_marks $kind [clock_rises $period $stop]]
     lappend lines "" ".control" {*}[spice_settings $kind]
     lappend lines "save [join $saves]"
-    lappend lines [tran_line $kind 5n $stop]
+    if {[dict exists $options largest]} {
+        lappend lines [tran_line $kind 5n $stop 0 [dict get $options largest]]
+    } else {
+        lappend lines [tran_line $kind 5n $stop]
+    }
     lappend lines "wrdata $table [join $saves]"
     lappend lines "rusage all"
     lappend lines ".endc" ".end"

@@ -10,7 +10,8 @@ set vdd [damfi::environment SIGNOFF_VDD]
 # DECKS
 # CLK runs for five periods, PD rises in the track phase and CLK then stands low to the end, so
 # the bias starts with no clock activity around it. The wait after PD falls is twice the start-up
-# row's 10 us, and the final currents are read at its end.
+# row's 10 us, and the final currents are read at its end. No code is read here, so the largest
+# time step is 20 ns rather than the converter decks' 5 ns.
 set rise [expr {5 * $period + 150e-9}]
 set wait 20e-6
 set widths {50ns 50e-9 500ns 500e-9}
@@ -30,7 +31,7 @@ foreach {name width} $widths {
     set stop [expr {$fall + $wait}]
     set edges [damfi::clock_edges $stop [list $rise $stop 0]]
     set options [dict create clock [damfi::edge_points 0 $edges] \
-        pd [damfi::edge_points 0 [list [list $rise 1] [list $fall 0]]] stop $stop]
+        pd [damfi::edge_points 0 [list [list $rise 1] [list $fall 0]]] stop $stop largest 20n]
     lappend jobs [list pdpulse_$name \
         [damfi::converter_deck pdpulse "DAMFI PD pulse of $name" [list $level] $encoder $saves \
              [list $level $level] pdpulse_$name.txt $top $options] \
