@@ -41,4 +41,10 @@ xsrn2 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 xsrn3 outn resetn midn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NAND pull-down
 xsrn4 midn outp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; NAND pull-down
 
+* POWER-DOWN
+* PD pulls outn low, so range_lo reads in range, and outp follows high through its NAND. A
+* decision still held by the StrongARM fights it only until the strobe, which PD ends at once,
+* lets the latch reset.
+xpdn outn pd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as the NAND pull-down
+
 .ends damfi_cmp_coarse_p

@@ -79,4 +79,9 @@ xsrn2 outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xsrn3 outn resetn midn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND pull-down
 xsrn4 midn outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; NAND pull-down
 
+* POWER-DOWN
+* PD pulls outp low and outn follows high through its NAND. A set still held by the StrongARM
+* fights it only until the strobe, which PD ends at once, lets the latch reset.
+xpdn outp pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as the NAND pull-down
+
 .ends damfi_cmp_fine
