@@ -31,19 +31,20 @@ set decks [dict create \
     high [dict create code 50 phase track fall [expr {45.5 * $period}] standing 1]]
 
 set bits {v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5)}
+# each comparator as {instance low high}: the nets of its latch that read low and high in reset
 set comparators {}
 foreach k {0 1 2 3 4 5 6 7} {
     lappend comparators [list xf$k fine$k fine${k}_b] [list xc$k coarse$k coarse${k}_b]
 }
-# the low range comparator's outp pin is the net range_lo_b
-lappend comparators {xrh range_hi range_hi_b} {xrl range_lo_b range_lo}
+# PD takes the low range latch to in range, which is outn (range_lo) low at its own pins
+lappend comparators {xrh range_hi range_hi_b} {xrl range_lo range_lo_b}
 set taps {t65 t67 t68 t69 t71 t72}
 
 set saves [concat $bits v(ovr) v(vdd) i(vdd) v(xadc.strobe) v(xadc.track) \
     i(v.xadc.vmeter_folders) i(v.xadc.vmeter_bias) i(v.xadc.vmeter_t72)]
 foreach comparator $comparators {
-    lassign $comparator instance outp outn
-    lappend saves v(xadc.$outp) v(xadc.$outn)
+    lassign $comparator instance low high
+    lappend saves v(xadc.$low) v(xadc.$high)
 }
 foreach tap $taps {
     lappend saves v(xadc.$tap)
@@ -162,9 +163,9 @@ dict for {name deck} $decks {
         set check [expr {$rise + 10e-9}]
         set missed {}
         foreach comparator $comparators {
-            lassign $comparator instance outp outn
-            set p [damfi::value_at $time [damfi::column $table v(xadc.$outp)] $check]
-            set n [damfi::value_at $time [damfi::column $table v(xadc.$outn)] $check]
+            lassign $comparator instance low high
+            set p [damfi::value_at $time [damfi::column $table v(xadc.$low)] $check]
+            set n [damfi::value_at $time [damfi::column $table v(xadc.$high)] $check]
             if {$p > $half || $n < $half} {
                 lappend missed $instance
             }
