@@ -74,6 +74,9 @@ proc ::damfi::converter_deck {kind title levels encoder saves {lead {}} {table c
 
     lappend lines "" "* CONVERTER"
     lappend lines "xadc vdd 0 vin vrefp vrefn clk rst_n pd dout0 dout1 dout2 dout3 dout4 dout5 ovr damfi"
+    # With PD and CLK low the release latch of the clock generator holds either state, and the
+    # operating point otherwise settles between them; the run starts awake.
+    lappend lines ".ic v(xadc.xclk.asleep)=0"
     lappend lines "* each output drives a pad buffer input"
     foreach bit {dout0 dout1 dout2 dout3 dout4 dout5 ovr} {
         lappend lines "c$bit $bit 0 10f"

@@ -48,6 +48,7 @@ proc ::damfi::core_deck {title period {strobed 1}} {
     }
     lappend lines "vrst rst_n 0 {vdd}"
     lappend lines "xclk clk rst_n pd strobe coarse_strobe track track_b clk_enc rst_enc_n vdd 0 damfi_clkgen"
+    lappend lines ".ic v(xclk.asleep)=0"
     for {set m 0} {$m < 8} {incr m} {
         lappend lines "xf$m n$m n[expr {$m + 8}] strobe fine$m fine${m}_b vtail pd vdd 0 damfi_cmp_fine"
     }

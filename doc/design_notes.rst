@@ -1645,3 +1645,13 @@ now forced by one nmos alone, on outp in the fine and coarse cells and on outn i
 cell, so that range_lo reads in range during power-down. A decision still held by the StrongARM
 fights the nmos only until the strobe ends, which PD does at once. With it the bench reads
 7.50 mV (range) and 7.75 mV (coarse) at tt, and the fine offset sigma follows in the same way.
+
+**Operating point of the release latch.** With PD and CLK low both states of the release latch are
+stable, and in every converter deck the operating point came out between them, with asleep at
+0.91 V and awake at 0.86 V, so the first gate of the clock generator sat at 1.1 V. The ``steps``
+bench still read every code right at tt, because the latch resolves at the first CLK rising edge,
+but the ``powerdown`` decks lost their operating point altogether. A nodeset on asleep did not
+hold through gmin stepping. A power-on wake from RST_N (two nmos in the clock generator) gave a
+clean start, but every device added ahead of the fine comparators moves their mismatch draws. The
+converter and core decks now start the latch awake with an initial condition on asleep, which
+holds through the operating point and is released for the transient.
