@@ -120,7 +120,7 @@ from the comparison in `doc/design_notes.rst` (Simulator settings against trtol 
 | mismatch, 76 levels at 5 MHz over taps 23 to 41, trtol 3 | tt, 20 samples | 10 to 11 min a sample | 7 to 9 min a sample, 21 to 22 min for the first three |
 | power, 20 conversions with the kit-cell encoder | tt | 20 min | 35 min |
 | overrange, 18 samples of the whole converter | tt, ss_hot, ff_hot | 8 to 11 min | 7 to 8 min |
-| powerdown, three decks of about 34 us side by side with the kit-cell encoder (CLK running, standing low, standing high) | every corner | 38 min for the running deck and 9 min for each standing one at commit d4ad949, before PD acted on any block; in a first run at tt with the clock generator and comparators in power-down (before commit f6d1e5f) the operating point of two decks fell back to a transient start, and no deck had finished after 45 min | |
+| powerdown, three decks of about 34 us side by side with the kit-cell encoder (CLK running, standing low, standing high); no row reads it yet | every corner (`signoff sim`) | 38 min for the running deck and 9 min for each standing one at commit d4ad949, before PD acted on any block; once PD acts, no deck finished within 30 min at tt (`powerdown_rows` in `signoff/pending`) | not run by `signoff run` |
 | pdpulse, PD pulses of 50 and 500 ns side by side | ss_cold, ff_hot | 6 min (commit 7b5e440, bias and extension cell in power-down) | |
 | steps, 11 in-range samples of the whole converter after steps of 10 to 50 codes | every corner | 4.5 to 5 min | 5 min |
 | th | every corner | 5 min | 4 to 5 min |
