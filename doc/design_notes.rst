@@ -1655,3 +1655,14 @@ hold through gmin stepping. A power-on wake from RST_N (two nmos in the clock ge
 clean start, but every device added ahead of the fine comparators moves their mismatch draws. The
 converter and core decks now start the latch awake with an initial condition on asleep, which
 holds through the operating point and is released for the transient.
+
+**Converter decks with the kit-cell encoder.** In run ci-15c131a (commit 15c131a) the ``power``
+bench did not finish within its 60-minute time-out, where it had taken 35 minutes in run
+ci-15c7713. The ``powerdown`` decks, which carry the same encoder, had already crawled once PD
+acted. A 3 us cut of the power deck at tt, run beside the same cut of run ci-15c7713 on a loaded
+machine, took the same transient work (14,797 against 14,681 iterations, 3,277 against 3,315
+timepoints), but its operating point failed gmin and source stepping and fell back to a transient
+start (21,261 iterations in all against 16,366). The first periods therefore cost no more, and
+the time goes later in the deck; the cause was not found. Decks with the co-simulated encoder
+(``ramp``, ``steps``) were not slowed in the same way: the ramp read the same model agreement at
+every corner as in run ci-15c7713.

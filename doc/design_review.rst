@@ -368,8 +368,11 @@ run that covers it, or say plainly that it is still open.
        row.
      - CLK gated with PD at the clock generator's first gate, a NOR whose output stands still in
        power-down, so the encoder clock is static; standby current with the kit-cell encoder.
-     - ``standby_current`` at tt and ``standby_current_hot`` at ff_hot, each the larger of CLK
-       running and CLK standing low or high (``powerdown`` bench).
+     - The ``powerdown`` bench (standby current with CLK running and standing, kit-cell
+       encoder); its rows ``standby_current`` and ``standby_current_hot`` stay in
+       ``signoff/pending`` (``powerdown_rows``) while its decks do not finish. The clock
+       generator's own VDD current in power-down, 2 nA at tt and 0.9 uA at ff_hot with CLK
+       running, comes from a deck of the clock generator and three comparators outside the tree.
    * - 36
      - major
      - Released at once after power-down, the T/H opens while the tails are still off, and
@@ -377,8 +380,9 @@ run that covers it, or say plainly that it is still open.
      - PD released at a CLK rising edge that follows a CLK low, through a latch pair that PD
        sets; the T/H tracks through power-down and holds first at the CLK falling edge after
        the release.
-     - ``powerdown_wrong_codes`` at every corner, with CLK running, standing low and standing
-       high in power-down (``powerdown`` bench).
+     - The release with CLK running, standing low and standing high, on the deck of the clock
+       generator and three comparators (first hold edge after at least 694 ns of tracking);
+       ``powerdown_wrong_codes`` on the whole converter stays pending (``powerdown_rows``).
    * - 37
      - major
      - The tail line's slow residue needs 3.7 times its decoupling or 2.9 times its diode
@@ -398,8 +402,11 @@ run that covers it, or say plainly that it is still open.
        not reset, a spike row with no reference).
      - Standby current read once the nodes settle; PD forces every SR latch and the encoder's
        register; no spike row.
-     - ``standby_current``, ``standby_current_hot``, ``powerdown_latches`` (PD rising in the
-       strobe, the regeneration, the reset and the track phase) and ``powerdown_startup``.
+     - ``powerdown_startup`` (``pdpulse`` bench, 50 and 500 ns pulses at ss_cold and ff_hot) with
+       the planted fault ``bias_pd_no_restart``; the latches within 10 ns of PD rising in each
+       phase on the deck of the clock generator and three comparators; the converter rows
+       ``standby_current``, ``standby_current_hot`` and ``powerdown_latches`` stay pending
+       (``powerdown_rows``).
    * - 39
      - major
      - Every ramp sample lies a quarter LSB from a fine threshold, so at ff_hot its codes are set

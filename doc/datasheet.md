@@ -262,3 +262,38 @@ final value. It settles in 68 us at tt, 83 us at ss_cold, 89 us at ss_hot and 54
 (schematic ladder and extension source, `signoff sim` of the `wakeup` bench as committed in 4ef16e0; `signoff run` leaves out a bench that no
 row uses).
 Conversions made in the first 90 us after the references are applied must be discarded.
+
+## Power-down
+
+PD high switches off every current that DAMFI draws from VDD. CLK is gated at the first gate of the
+clock generator, so the strobes, the T/H phases and the encoder clock stand still while CLK runs
+or stands at either level. The bias core, the tail line and the extension current are switched
+off, with the tail line held at VSS. The comparators rest in reset with their SR latches forced
+to the state that reads below every threshold and in range, the encoder's register is reset, and
+the T/H tracks. DOUT and OVR read 0. PD is asynchronous in both directions at the analog blocks,
+while the clock generator releases only at a CLK rising edge that follows a CLK low with PD low.
+The first sample after power-down is then held at the CLK falling edge after a whole track phase,
+whether CLK ran, stood low or stood high. This was shown on the clock generator with one
+comparator of each kind (schematic, commit 9c6d968, a deck outside the tree), where every latch
+also read its reset state within 0.6 ns of PD rising in any phase; the latch forcing has since
+changed to a single nmos and was not run again.
+
+| Item | Value | Source |
+|---|---|---|
+| PD | active high, asynchronous | |
+| VDD current in power-down, whole converter | not yet measured | the `powerdown` bench does not finish (`powerdown_rows` in `signoff/pending`) |
+| VDD current in power-down, bias and extension cells | 1.3 nA at tt, 48 nA at ff_hot | schematic, commit a9c23d9, a deck outside the tree, last 2 us of 20 us in power-down |
+| VDD current in power-down, clock generator with CLK running | 2.0 nA at tt, 0.90 uA at ff_hot | schematic, commit 9c6d968, a deck outside the tree |
+| VREFP current in power-down | about 2.9 uA | the main string, 64 units of about 4.3 kOhm across 0.8 V, which stays connected |
+| bias restart after a PD pulse of 50 or 500 ns, every folder tail within 1 % | 5.41 us at ss_cold, 4.39 us at ff_hot | `pdpulse` bench, run ci-15c131a, extracted core |
+| restart after 20 us in power-down, ss_cold | core 5.4 us, tails 6.0 us, extension current 3.6 us, upper taps 6.0 us | bias and extension cells with the whole ladder, schematic, commit a9c23d9, a deck outside the tree |
+
+With the references applied, the main and lower strings stay charged in power-down, and only the
+upper string's taps fall to VREFP while the extension current is off. Conversions whose sample is
+held 10 us or more after PD falls are meant to read right. That has not yet been shown on the whole
+converter, because the `powerdown` bench's decks do not finish once PD acts (`powerdown_rows` in
+`signoff/pending`). If the chip also removes VREFP and VREFN for a deeper sleep, the ladder needs
+the 90 us given under Start-up before the codes are right.
+
+After PD falls, DOUT and OVR hold 0 until the second CLK falling edge after the release, where the
+code of the first sample appears as usual, one period after its hold edge.
