@@ -349,7 +349,8 @@ run that covers it, or say plainly that it is still open.
      - Not mended. Three attempts took the pfet's well and gate to the higher of VDD and VIN;
        the last kept the T/H rows but still lost the sample, because the selector cannot switch
        for 0.18 to 0.3 V and the lvt pfet already leaks 0.64 LSB a hold at 0 V of gate drive
-       (ss_hot). The datasheet gives the absolute input range during a hold, VSS to VDD - 0.3 V.
+       (ss_hot). The datasheet allows any input within the range during a hold, and VSS to
+       VDD - 0.3 V outside it.
      - The ``th`` bench's ``above_supply_lsb`` (VDD + 0.3 V during a hold) at every corner, and
        ``doc/design_notes.rst`` (Track-and-hold, Input above the supply);
        ``overrange_wrong_codes`` at ss_hot (pending); listed as ``input_above_supply``.

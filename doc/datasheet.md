@@ -43,7 +43,7 @@ The drawn core is shown below.
 | RST_N | digital input | | asynchronous reset of the output register, active low |
 | PD | digital input | | power-down, active high, asynchronous (see Power-down) |
 | DOUT[5:0] | digital output | | output code, registered on the CLK falling edge |
-| OVR | digital output | | raised when the sample lies outside the input range |
+| OVR | digital output | | raised when the sample lies outside the input range, and possibly for a sample within 1 LSB of either end (see Over-range behaviour) |
 
 The ideal code is floor((VH - VREFN) / LSB), with transition k (1 to 63) on ladder tap k. Inputs
 below the range give code 0 and inputs above it give code 63, both with OVR high.
@@ -215,11 +215,13 @@ current into each load node, scaled from a replica of the load at the same volta
 ## Over-range behaviour
 
 Inputs beyond either end give code 0 or 63 with OVR high, down to 0 V and up to 1.8 V, and the
-in-range sample that follows each must give its own code. At 105 C the crossings at both ends of
-the range move inward, so an in-range sample within 1 LSB of either end (0.6 to 0.6125 V and 1.3875
-to 1.4 V) may also raise OVR. Its code is still right. In run ci-15c7713, extracted core, the
-sample at 1.39375 V gave code 63 with OVR high at ss_hot and at ff_hot, and OVR was right on every
-other sample at tt, ss_hot and ff_hot.
+in-range sample that follows each must give its own code. This is shown without mismatch. With
+mismatch the low range comparator can lie past the fold boundary at 105 C, so on some dies an input
+about 7 to 8 LSB below the range reads an in-range code with OVR low. The crossings at both ends of
+the range lie inward of their taps, most at 105 C, so at any corner an in-range sample within 1 LSB
+of either end (0.6 to 0.6125 V and 1.3875 to 1.4 V) may also raise OVR. Its code is still right. In
+run ci-15c7713, extracted core, the sample at 1.39375 V gave code 63 with OVR high at ss_hot and at
+ff_hot, and OVR was right on every other sample at tt, ss_hot and ff_hot.
 
 Two wrong codes remain at 105 C, each with its own cause. In the same run the sample at
 0.70625 V read code 9 instead of 8 at ss_hot and ff_hot. It follows 1.39375 V, but it reads 9 even
@@ -229,11 +231,12 @@ that margin. At ss_hot the sample at 0.63125 V read code 37 instead of 2. The 1.
 follows it arrives while it is held and lies above the 1.62 V supply there, so it turns on the
 off pfet of the T/H and moves the held voltage.
 
-While a sample is held, the input (the next channel of a multiplexer) must stay between VSS and
-VDD - 0.3 V. The off pfet of the T/H has its gate at VDD and conducts near the supply at 105 C.
-The `th` bench holds 0.63125 V while the input moves 20 ns after the hold edge and reads the held
-level at the next strobe (`signoff sim` of the `th` bench in copies of commit 19eb00b with the
-input's level set to each value; schematic T/H on the extracted core):
+While a sample is held, the input (the next channel of a multiplexer) may lie anywhere in the input
+range, and outside it must stay between VSS and VDD - 0.3 V. The off pfet of the T/H has its gate
+at VDD and conducts near the supply at 105 C. The `th` bench holds 0.63125 V while the input moves
+20 ns after the hold edge and reads the held level at the next strobe (`signoff sim` of the `th`
+bench in copies of commit 19eb00b with the input's level set to each value; schematic T/H on the
+extracted core):
 
 | Input during the hold | ss_hot (1.62 V) | ff_hot (1.98 V) |
 |---|---|---|
@@ -284,7 +287,7 @@ changed to a single nmos and was not run again.
 | VDD current in power-down, whole converter | not yet measured | the `powerdown` bench does not finish (`powerdown_rows` in `signoff/pending`) |
 | VDD current in power-down, bias and extension cells | 1.3 nA at tt, 48 nA at ff_hot | schematic, commit a9c23d9, a deck outside the tree, last 2 us of 20 us in power-down |
 | VDD current in power-down, clock generator with CLK running | 2.0 nA at tt, 0.90 uA at ff_hot | schematic, commit 9c6d968, a deck outside the tree |
-| VREFP current in power-down | about 2.9 uA | the main string, 64 units of about 4.3 kOhm across 0.8 V, which stays connected |
+| VREFP current in power-down | about 4.5 uA | the main string (2.9 uA) and the coarse string (16 units of 32 kOhm, 1.6 uA), both across 0.8 V, stay connected |
 | bias restart after a PD pulse of 50 or 500 ns, every folder tail within 1 % | 5.41 us at ss_cold, 4.39 us at ff_hot | `pdpulse` bench, run ci-15c131a, extracted core |
 | restart after 20 us in power-down, ss_cold | core 5.4 us, tails 6.0 us, extension current 3.6 us, upper taps 6.0 us | bias and extension cells with the whole ladder, schematic, commit a9c23d9, a deck outside the tree |
 
