@@ -4,7 +4,7 @@ export TMPDIR := /tmp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all encoder layout flow model ramp noise sine datasheet test tcltest signoff crossed tolerance clean
+.PHONY: all encoder layout flow model ramp noise sine staircase datasheet test tcltest signoff crossed tolerance clean
 
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -74,6 +74,13 @@ sine: all
 		signoff sim signoff/damfi.toml sine --corner $$corner -j 1 --out build/sim/sine_$$corner || exit 1; \
 		cat build/sim/sine_$$corner/spec/sine/$$corner/sine_codes.txt; \
 	done
+
+# FINE THRESHOLDS ON THE CLOCKED STAIRCASE
+# The 20 samples of the mismatch bench at typical, read through the strobed comparators on a
+# quarter-LSB staircase of the held node, for comparison with the offsets method of the row.
+staircase: all
+	DAMFI_THRESHOLDS=staircase signoff sim signoff/damfi.toml mismatch --corner tt --samples 20 \
+		--out build/sim/staircase
 
 # DATASHEET
 # Draws from the last whole run and needs gnuplot (Debian's gnuplot-nox), which CI does not install.

@@ -18,8 +18,8 @@ proc ::damfi::ladder_taps {} {
 }
 
 # With strobed false the deck holds no clock, no comparator and no hold capacitor: a DC sweep
-# sees only the gates of the comparators, so they can go.
-proc ::damfi::core_deck {title period {strobed 1}} {
+# sees only the gates of the comparators, so they can go. Lines in ahead come before the blocks.
+proc ::damfi::core_deck {title period {strobed 1} {ahead {}}} {
     variable vrefn
     variable vrefp
     set lines [deck_head $title {}]
@@ -33,6 +33,10 @@ proc ::damfi::core_deck {title period {strobed 1}} {
     }
 
     lappend lines "" "* POWER-DOWN, HELD LOW" "vpd pd 0 0"
+
+    if {[llength $ahead] > 0} {
+        lappend lines "" {*}$ahead
+    }
 
     lappend lines "" "* BLOCKS"
     set taps [lmap tap [ladder_taps] {tap_name $tap}]
@@ -74,17 +78,17 @@ proc ::damfi::ring_signals {} {
 # Slow ramp of vh from tap -12 to tap 76, 10 mV per us after 20 us of start-up, past the fold
 # boundaries at taps -8 and 72 that the range comparators need. A DC sweep would do, but the
 # start-up branches make every DC point a hard solve. extra lists more vectors to keep.
-proc ::damfi::sweep_job {{extra {}}} {
+proc ::damfi::sweep_job {{extra {}} {ahead {}}} {
     set saves [concat v(vh) {*}[ring_signals] $extra]
-    set lines [core_deck "DAMFI ring transfer" 500e-9 0]
+    set lines [core_deck "DAMFI ring transfer" 500e-9 0 $ahead]
     lappend lines "vvh vh 0 pwl(0 0.45 20u 0.45 130u 1.55)"
     lappend lines "" ".control" {*}[spice_settings sweep] "save [join $saves]" \
         [tran_line sweep 25n 130u 20u 25n] "wrdata sweep.txt [join $saves]" "rusage all" ".endc" ".end"
     list sweep $lines sweep.txt
 }
 
-proc ::damfi::sweep_table {{extra {}}} {
-    run_decks [list [sweep_job $extra]]
+proc ::damfi::sweep_table {{extra {}} {ahead {}}} {
+    run_decks [list [sweep_job $extra $ahead]]
     return [read_table [file join [environment SIGNOFF_DIR] sweep.txt]]
 }
 

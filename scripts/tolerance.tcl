@@ -8,7 +8,7 @@ source [file join $here damfi tolerance.tcl]
 # ngspice runs that one of its runs holds at once.
 set benches {
     ramp      {corners {tt ss_cold ss_hot ff_hot} width 4}
-    mismatch  {corners {tt} width 0}
+    mismatch  {corners {tt ss_cold ss_hot ff_hot} width 0}
     power     {corners {tt} width 1}
     model     {corners {ss_cold} width 4}
     overrange {corners {tt ss_hot ff_hot} width 1}

@@ -92,6 +92,16 @@ test transitions-3 {another comparator's threshold does not count} -body {
     lset per 7 {{16.0 -1}}
     damfi::transition_errors $per 17 17
 } -returnCodes error -match glob -result {comparator 0 has no transition*}
+test transitions-4 {a wider window takes a far transition} -body {
+    set per [lrepeat 8 {}]
+    lset per 0 {{14.9 1} {22.0 -1}}
+    format %.1f [damfi::transition_errors $per 17 17 4]
+} -result -2.1
+test transitions-5 {the window is still kept} -body {
+    set per [lrepeat 8 {}]
+    lset per 0 {{12.5 1}}
+    damfi::transition_errors $per 17 17 4
+} -returnCodes error -result {comparator 0 has no transition within 4 LSB of tap 17}
 test transition-comparators {eight lists are needed} -body {
     damfi::transition_errors {{} {}} 16 48
 } -returnCodes error -result {transition_errors needs the thresholds of 8 comparators}

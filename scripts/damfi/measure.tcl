@@ -199,9 +199,9 @@ proc ::damfi::thresholds {levels decisions} {
 
 # Errors, in LSB, of the fine transitions on taps first to last. Transition k belongs to comparator
 # (k - 1) mod 8, and is its threshold nearest to tap k; each entry of per_comparator lists one
-# comparator's thresholds as {level other} pairs. A transition more than 1.5 LSB from its tap
+# comparator's thresholds as {level other} pairs. A transition more than window LSB from its tap
 # counts as missing, which fails.
-proc ::damfi::transition_errors {per_comparator first last} {
+proc ::damfi::transition_errors {per_comparator first last {window 1.5}} {
     if {[llength $per_comparator] != 8} {
         error "transition_errors needs the thresholds of 8 comparators"
     }
@@ -215,8 +215,8 @@ proc ::damfi::transition_errors {per_comparator first last} {
                 set nearest $level
             }
         }
-        if {$nearest eq "" || abs($nearest - $tap) > 1.5} {
-            error "comparator $comparator has no transition within 1.5 LSB of tap $tap"
+        if {$nearest eq "" || abs($nearest - $tap) > $window} {
+            error "comparator $comparator has no transition within $window LSB of tap $tap"
         }
         lappend errors [expr {$nearest - $tap}]
     }
