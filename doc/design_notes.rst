@@ -1207,6 +1207,86 @@ mismatch over taps 16 to 32 on the extracted core, and the ring nodes moved by l
 during a decision. With the 30 um2 pair and 1 MOhm loads the first four mismatch samples read
 0.27 to 0.40 LSB (mean 0.32).
 
+Fine thresholds at 105 C
+------------------------
+
+``fine_threshold_sigma`` holds at every corner, and at 105 C it is missed. In ``signoff sim`` of
+the ``mismatch`` bench on commit 936c120 (extracted core, schematic fine comparators, 20 samples)
+the mean RMS over taps 24 to 40 is 0.309 LSB at tt, 0.241 at ss_cold, 0.490 at ss_hot and 0.495
+at ff_hot, against 0.35.
+
+The cause is the overlap of neighbouring pairs. The bias makes a current proportional to
+n U_T over a res_high_po resistor, so a lone pair's slope, I_t R_L / (2 n U_T), does not move
+with temperature. At 105 C, 2 n U_T is about 86 mV against the 100 mV pitch of a folder's pairs,
+the neighbours cancel more of each crossing, and the least slope at the comparator inputs falls
+from 4.8 mV/LSB at tt to 3.1 at ss_hot. Every offset behind the ring is divided by that slope, and
+a pair's own offset is divided by the same overlap factor, so the input-referred error grows by
+about 1.6 whatever the current.
+
+We split the error at ss_hot with the static sweep of the extracted core, 20 samples, leaving
+one kind of device with its mismatch at a time (decks outside the tree, the kit's mismatch
+coefficients of the other kinds set to zero). Over taps 24 to 40:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - LSB
+   * - systematic, no mismatch (tail output resistance)
+     - 0.17
+   * - folder pairs (nfet_01v8_lvt)
+     - 0.22
+   * - folder tails (nfet_01v8)
+     - 0.21
+   * - loads, ring and ladder (res_high_po)
+     - 0.10
+   * - core, all together
+     - 0.40
+   * - core with comparator offsets of 1.03 mV sigma, drawn apart
+     - 0.43
+
+The core alone is past the limit at ss_hot, so no comparator can meet the row there. With the
+pairs' and the tails' Vt coefficients halved, which stands for four times their gate area, the
+core read 0.28 LSB, and 0.34 with the comparator offsets added.
+
+Three attempts were run with the clocked staircase at ss_hot on seeds 1 to 8 (``signoff sim``,
+outside the tree):
+
+- Offset averaging. The sixteen preamplifier outputs form a ring of res_xhigh_po resistors, ap0
+  to ap7, then an0 to an7 and back to ap0, so the polarity swap of the ring closes it. With
+  750 kOhm between neighbours (twice the load's conductance) the mean fell from 0.494 to 0.427
+  LSB on the extracted core, with 375 kOhm and 1.5 MOhm to 0.433 and 0.443. The comparators'
+  offsets in place fell from 1.07 to 0.80 mV RMS, but the core's 0.40 LSB is left.
+- More current. The bias resistor at 0.8 times its length gives 1.25 times the tail current:
+  0.460 LSB. The loads' drop then squeezes the top pairs at ss_hot, where the least slope fell
+  to 2.87 mV/LSB, the ring time constant rose from 49.5 to 58.5 ns, the static transition error
+  reached 0.495 LSB against 0.5, and the folders would take about 23 uW more at tt.
+- Pairs and tails at twice the area with the same W/L (W 48.08 um, L 1.768 um; W 22.06 um,
+  L 11.31 um), on the schematic core: 0.406 LSB against 0.445 for the schematic core as drawn.
+  The ring time constant at ss_cold rose from 39.5 to 44.7 ns (schematic), where the row allows
+  38 ns and is already missed.
+
+None of them reaches 0.35 LSB, and none was kept. The overlap at 105 C is set by the folding
+factor and the pair pitch, which the converter's structure fixes, so the row stays listed with
+its figures.
+
+The staircase of quarter-LSB steps at 5 MHz took about 70,000 Newton iterations a sample, about
+230 core-minutes for 60 more samples. The bench now finds each die's thresholds from the ring's
+crossings in the slow sweep and the comparators' offsets from a binary search on ring sections,
+both with the comparators ahead of every other block, so that they draw the same mismatch in both
+decks (about 28,000 iterations a sample). An earlier try of this kind read 0.349 LSB against 0.309
+on seed 1 and was dropped. That try did not run the sweep under the tool's start-up file, whose
+``ngbehavior=hsa`` changes the draws, so its sweep and staircase did not describe the same die.
+With the same start-up file, fitting one offset to each comparator and one shift of level to
+all of them took the staircase of seeds 1 to 4 at ss_hot to within 0.044 to 0.055 LSB RMS of the
+sweep's crossings, the staircase's own quantisation. The fitted offsets had a sigma of 1.07 mV, as
+on the ``cmp_fine`` bench (1.04 mV), and the common shift was +0.09 to +0.10 LSB, the lag of the
+preamplifier's 1.5 MOhm outputs behind each quarter-LSB step. At tt, on the 20 samples of commit
+936c120, the staircase (``make staircase``) reads 0.337 LSB and the offsets method 0.309 LSB. The
+difference is the staircase's quantisation (0.072 LSB RMS) and that lag, which the static method
+leaves out. At ss_hot the staircase read 0.494 LSB on seeds 1 to 8 and the offsets method 0.490 on
+20 samples.
+
 Crossed corners
 ---------------
 

@@ -416,3 +416,9 @@ run that covers it, or say plainly that it is still open.
      - The ramp stays at trtol 1 until the comparison holds for it at every corner; the
        comparison is rerun whenever a signal-path cell changes.
      - As case 28.
+   * - 40
+     - major
+     - At 105 C the fine threshold sigma is 0.49 LSB; the pairs' overlap cuts the slope and the
+       core alone gives 0.40 LSB.
+     - Not mended; three attempts recorded.
+     - ``fine_threshold_sigma`` at every corner (pending).
