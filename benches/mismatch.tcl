@@ -5,8 +5,10 @@ source [file join $here core_bench.tcl]
 
 # Each fine threshold lies where a ring signal, from the slow sweep of vh, meets the offset of its
 # comparator, found by a binary search on a ring section like the one of the cmp_fine bench. Both
-# decks place the eight comparators ahead of every other block, so the comparators draw the same
-# mismatch in both and the sweep's bias, ladder and core belong to the same die.
+# decks place the eight comparators ahead of every other block, so that the comparators take
+# their mismatch draws ahead of the core's in both and nearly the same ones. At the operating
+# point of seed 1 at tt their preamplifier outputs agreed between the decks within 1.2 mV, about
+# 0.2 mV at the input.
 #
 # DAMFI_THRESHOLDS=staircase reads the same transitions through the strobed chain instead
 # (make staircase), for about 2.5 times the Newton iterations.

@@ -1210,10 +1210,12 @@ during a decision. With the 30 um2 pair and 1 MOhm loads the first four mismatch
 Fine thresholds at 105 C
 ------------------------
 
-``fine_threshold_sigma`` holds at every corner, and at 105 C it is missed. In ``signoff sim`` of
-the ``mismatch`` bench on commit 936c120 (extracted core, schematic fine comparators, 20 samples)
-the mean RMS over taps 24 to 40 is 0.309 LSB at tt, 0.241 at ss_cold, 0.490 at ss_hot and 0.495
-at ff_hot, against 0.35.
+The fine threshold error binds at every corner, and at 105 C it is missed. The locked row
+``fine_threshold_sigma`` lists no corners, and signoff runs a row with samples and no corners at
+the typical corner alone, so the project row ``fine_threshold_sigma_corners`` holds the same
+figure at ss_cold, ss_hot and ff_hot. In ``signoff sim`` of the ``mismatch`` bench on commit
+936c120 (extracted core, schematic fine comparators, 20 samples) the mean RMS over taps 24 to 40
+is 0.309 LSB at tt, 0.241 at ss_cold, 0.490 at ss_hot and 0.495 at ff_hot, against 0.35.
 
 The cause is the overlap of neighbouring pairs. The bias makes a current proportional to
 n U_T over a res_high_po resistor, so a lone pair's slope, I_t R_L / (2 n U_T), does not move
@@ -1273,8 +1275,11 @@ its figures.
 The staircase of quarter-LSB steps at 5 MHz took about 70,000 Newton iterations a sample, about
 230 core-minutes for 60 more samples. The bench now finds each die's thresholds from the ring's
 crossings in the slow sweep and the comparators' offsets from a binary search on ring sections,
-both with the comparators ahead of every other block, so that they draw the same mismatch in both
-decks (about 28,000 iterations a sample). An earlier try of this kind read 0.349 LSB against 0.309
+both with the comparators ahead of every other block (about 28,000 iterations a sample). The
+comparators take their draws ahead of the core's in both decks, and nearly the same ones: at the
+operating point of seed 1 at tt their preamplifier outputs agreed between the two decks within
+1.2 mV (about 0.2 mV at the input), not exactly, so the sequence of draws is not quite the order
+of the netlist. An earlier try of this kind read 0.349 LSB against 0.309
 on seed 1 and was dropped. That try did not run the sweep under the tool's start-up file, whose
 ``ngbehavior=hsa`` changes the draws, so its sweep and staircase did not describe the same die.
 With the same start-up file, fitting one offset to each comparator and one shift of level to

@@ -421,4 +421,4 @@ run that covers it, or say plainly that it is still open.
      - At 105 C the fine threshold sigma is 0.49 LSB; the pairs' overlap cuts the slope and the
        core alone gives 0.40 LSB.
      - Not mended; three attempts recorded.
-     - ``fine_threshold_sigma`` at every corner (pending).
+     - ``fine_threshold_sigma`` (tt) and ``fine_threshold_sigma_corners`` (pending).

@@ -154,6 +154,7 @@ work:
 | `make noise` | the input-referred noise estimate from `.noise` at typical |
 | `make sine` | a 64-sample sine at 968.75 kHz on the transistors and on the model at ss_cold and tt, with each sample's codes, the share of equal codes, the largest difference and both SINADs (three cores, about 15 minutes a corner) |
 | `make layout` | draws the core into `build/layout/` and redraws its picture |
+| `make staircase` | the `mismatch` bench's 20 samples at typical on the clocked quarter-LSB staircase of the held node, for comparison with the offsets method that the row uses (about 10 minutes on 8 cores) |
 | `make crossed` | each block's shortest bench at the crossed corners of `signoff/crossed/damfi_crossed.toml` (outside CI, results in `doc/design_notes.rst`) |
 | `make tolerance` | each converter and core bench at trtol 1 and at candidate simulator settings, into `build/tolerance/`, with every code and figure that differs and the Newton iterations and time points of each run (`build/tolerance/summary.txt`); BENCHES, CORNERS, CANDIDATES and SAMPLES narrow it, `-j` sets the cores (default 8); a run made at the same commit with the same settings and samples is kept |
 | `make datasheet RUN=name` | the datasheet's plots and table from the last `make test`; needs gnuplot (`apt-get install gnuplot-nox`) |
