@@ -129,7 +129,14 @@ foreach spec $specs {
     }
     set failed [expr {[dict get $verdicts $name] ne "pass"}]
     set stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch] eq "true"}]
-    set row_corners [expr {[dict exists $spec corners] ? [dict get $spec corners] : $corners}]
+    # signoff runs a row with samples and no corners at the typical corner alone
+    if {[dict exists $spec corners]} {
+        set row_corners [dict get $spec corners]
+    } elseif {[dict exists $spec samples]} {
+        set row_corners {tt}
+    } else {
+        set row_corners $corners
+    }
     set measured [expr {[dict exists $values $name] ? [dict get $values $name] : {}}]
 
     set cells {}
